@@ -1,0 +1,38 @@
+# Nahlo build and checks
+
+CONFIG := signoff/nahlo.toml
+PYTHON ?= python3
+
+.PHONY: all deps sizing demo unit signoff test plots clean
+
+all: sizing
+
+# Install the Python packages and stop on a missing tool
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@for tool in ngspice signoff; do command -v $$tool > /dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+
+# Sweep the devices and size the blocks
+sizing: deps
+	$(PYTHON) -m nahlo.gmid --out build/gmid
+	$(PYTHON) -m nahlo.sizing --tables build/gmid --targets sizing/targets.csv --c-g-pf 20
+	$(PYTHON) -m nahlo.sizing --tables build/gmid --targets sizing/targets.csv --c-g-pf 20 --budget-corner ff
+
+# Run the whole regulator at the typical corner
+demo: deps
+	signoff sim $(CONFIG) function --corner tt
+	signoff sim $(CONFIG) load_step --corner tt
+
+unit: deps
+	$(PYTHON) -m pytest -q tests
+
+# Judge every row at every corner, then list what is still open
+signoff: sizing
+	signoff run $(CONFIG)
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: unit signoff
+
+clean:
+	rm -rf build

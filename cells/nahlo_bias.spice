@@ -1,0 +1,40 @@
+* Nahlo bias mirror
+.subckt nahlo_bias IBIAS PD TAIL SNKR SRCN BLEED ADPN VPUMP VSS
+
+* Self-cascode reference, 20 uA
+* Every mirror leg is a self-cascode of 1 uA fingers. The lower device sits in triode a few Ut
+* below the upper one, so each output holds its current down to about 0.35 V with no cascode
+* bias branch, and VPUMP is left unconnected.
+XMREFL REFX IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=6 nf=20 ad=34.8 as=38.28 pd=245.8 ps=270.4 $ 1 uA a 12/6 finger, moderate inversion, long for matching
+XMREFU IBIAS IBIAS REFX VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1.8 nf=20 ad=34.8 as=38.28 pd=245.8 ps=270.4 $ W/L 3.3 times the lower device, holds REFX at 55 to 85 mV
+
+* Buffer tail, 10 uA
+XMTAILL TAILX IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=120 l=6 nf=10 ad=17.4 as=20.88 pd=122.9 ps=147.5 $ 10 unit fingers
+XMTAILU TAIL IBIAS TAILX VSS sky130_fd_pr__nfet_g5v0d10v5 w=120 l=1.8 nf=10 ad=17.4 as=20.88 pd=122.9 ps=147.5 $ 10 unit fingers
+
+* PMOS replica sink, 2 uA
+XMSNKL SNKX IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=6 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 2 unit fingers
+XMSNKU SNKR IBIAS SNKX VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1.8 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 2 unit fingers
+
+* MNR feed diode sink, 2 uA
+* SRCN sits up to 4.6 V, where the substrate current of XMSRCU would add 6% to the leg.
+* XMSRCD, a diode in series, takes about 1.4 V of it and leaves the current to the self-cascode.
+XMSRCL SRCX IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=6 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 2 unit fingers
+XMSRCU SRCD IBIAS SRCX VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1.8 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 2 unit fingers
+XMSRCD SRCN SRCN SRCD VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ W/L 6 with its source above 2 V, Vgs 1.37 to 1.55 V
+
+* Output bleed, 55 uA
+XMBLDL BLDX IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=660 l=6 nf=55 ad=97.44 as=97.44 pd=688.2 ps=688.2 $ 55 unit fingers
+XMBLDU BLEED IBIAS BLDX VSS sky130_fd_pr__nfet_g5v0d10v5 w=660 l=1.8 nf=55 ad=97.44 as=97.44 pd=688.2 ps=688.2 $ 55 unit fingers
+
+* Adaptive bias, ADPN copied 1:1 into SNKR
+XMADPL ADPX ADPN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=48 l=6 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ 4 unit fingers, 3.75 uA each at the 15 uA peak
+XMADPU ADPN ADPN ADPX VSS sky130_fd_pr__nfet_g5v0d10v5 w=48 l=1.8 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ 4 unit fingers
+XMADCL ADCX ADPN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=48 l=6 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ matches XMADPL
+XMADCU SNKR ADPN ADCX VSS sky130_fd_pr__nfet_g5v0d10v5 w=48 l=1.8 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ matches XMADPU
+
+* Power-down clamps
+* The IBIAS current flows to VSS through XMPDB while PD is high.
+XMPDB IBIAS PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 30 mV at 20 uA with PD at 1.6 V
+XMPDA ADPN PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds ADPN low, the MPA copy stops with PG
+.ends nahlo_bias

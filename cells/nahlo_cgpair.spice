@@ -1,0 +1,27 @@
+* Nahlo common-gate input pair
+.subckt nahlo_cgpair VREFB VOUT VGN VGP MIRP MIRN PD VSS
+
+* NMOS half, senses a fall of VOUT
+* W/L 2000 keeps MNC near weak inversion up to about 400 uA of droop current
+* L is 1 um because at 0.5 um the drain-induced shift between the diode and MNC gave 25 mV of offset at ff, 125 C
+XMNR1 VGN VGN VREFB VSS sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+XMNR2 VGN VGN VREFB VSS sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+XMNC1 MIRP VGN VOUT VSS sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+XMNC2 MIRP VGN VOUT VSS sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+
+* PMOS half, senses a rise of VOUT
+* Each device sits in its own n-well tied to its source, so both see no body effect
+XMPR1 VGP VGP VREFB VREFB sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+XMPR2 VGP VGP VREFB VREFB sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+XMPC1 MIRN VGP VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+XMPC2 MIRN VGP VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+
+* Power-down clamps
+* Grounding VGN stops MNC from carrying the load from VPUMP as a second follower
+XMSN VGN PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSP VGP PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Estimated wire loads
+CWGN VGN VSS 50f
+CWGP VGP VSS 50f
+.ends nahlo_cgpair

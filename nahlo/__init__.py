@@ -1,0 +1,1 @@
+# Nahlo design scripts
