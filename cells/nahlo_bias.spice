@@ -8,9 +8,9 @@
 XMREFL REFX IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=6 nf=20 ad=34.8 as=38.28 pd=245.8 ps=270.4 $ 1 uA a 12/6 finger, moderate inversion, long for matching
 XMREFU IBIAS IBIAS REFX VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1.8 nf=20 ad=34.8 as=38.28 pd=245.8 ps=270.4 $ W/L 3.3 times the lower device, holds REFX at 55 to 85 mV
 
-* Buffer tail, 10 uA
-XMTAILL TAILX IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=120 l=6 nf=10 ad=17.4 as=20.88 pd=122.9 ps=147.5 $ 10 unit fingers
-XMTAILU TAIL IBIAS TAILX VSS sky130_fd_pr__nfet_g5v0d10v5 w=120 l=1.8 nf=10 ad=17.4 as=20.88 pd=122.9 ps=147.5 $ 10 unit fingers
+* Buffer tail, 20 uA
+XMTAILL TAILX IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=6 nf=20 ad=34.8 as=38.28 pd=245.8 ps=270.4 $ 20 unit fingers
+XMTAILU TAIL IBIAS TAILX VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1.8 nf=20 ad=34.8 as=38.28 pd=245.8 ps=270.4 $ 20 unit fingers
 
 * PMOS replica sink, 2 uA
 XMSNKL SNKX IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=6 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 2 unit fingers

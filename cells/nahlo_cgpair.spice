@@ -21,6 +21,13 @@ XMPC2 MIRN VGP VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=1 nf=50 ad=145 as
 XMSN VGN PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSP VGP PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* Gate hold capacitors
+* MNC's and MPC's gates couple VOUT into VGN and VGP, and the disturbance then reaches VREFB
+* through MNR and MPR. 5 pF holds both gates through a step; more slows the release from
+* power-down, because only the 2 uA feed charges VGN.
+XCHN VGN VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCHP VGP VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
 * Estimated wire loads
 CWGN VGN VSS 50f
 CWGP VGP VSS 50f

@@ -2,13 +2,13 @@
 .subckt nahlo_refbuf VREF VFB VREFB TAIL PD VPUMP VSS
 
 * Input pair
-XMREF MIR VREF TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=120 l=12 nf=4 ad=17.4 as=26.1 pd=121.2 ps=181.7 $ W/L 10 at 5 uA, gm/ID 12 at 125 C and 19 at -40 C
+XMREF MIR VREF TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=120 l=12 nf=4 ad=17.4 as=26.1 pd=121.2 ps=181.7 $ W/L 10 at 10 uA, gm/ID 12.6 at tt
 XMFB VREFB VFB TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=120 l=12 nf=4 ad=17.4 as=26.1 pd=121.2 ps=181.7 $ L 12 for gm/gds near 1700 at 125 C
 
 * Mirror load
 * The load runs in strong inversion because the PMOS Early voltage grows with overdrive, and
 * the larger Vsg also lowers the Vds difference that sets the systematic offset.
-XMPD MIR MIR VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=8 l=6 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 3.75 uA a square at 5 uA, Early voltage near 100 V
+XMPD MIR MIR VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=8 l=6 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 7.5 uA a square at 10 uA, strong inversion for a high Early voltage
 XMPO VREFB MIR VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=8 l=6 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMPD
 
 * Power-down clamp
