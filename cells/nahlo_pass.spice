@@ -2,15 +2,15 @@
 .subckt nahlo_pass VIN PG VOUT ADP PD VSS
 
 * Source follower in two halves
-* W/L 4000 in all keeps the frozen-gate Vgs swing from 105 uA to 5 mA small
 * The kit's bins stop at about 1 mm of width an instance, so the fingers are split
-XMNP1 VIN PG VOUT VSS sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=50 ad=145 as=150.8 pd=1014 ps=1055
-XMNP2 VIN PG VOUT VSS sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+XMNP1 VIN PG VOUT VSS sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=50 ad=145 as=150.8 pd=1014 ps=1055 $ gm/ID 14.8 at 5 mA (2.5 uA/um), Vgs step 203 mV from 105 uA at tt
+XMNP2 VIN PG VOUT VSS sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=50 ad=145 as=150.8 pd=1014 ps=1055 $ half of MNP, W/L 4000 in all
 
 * Sense device at 1/500 of the pass fingers
-XMNS ADP PG VOUT VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNS ADP PG VOUT VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/500 of MNP, 10 uA at 5 mA and up to 23 uA at VIN 2.3 V, where MNP nears triode
 
 * Gate capacitor, sets the dominant pole
+* 20 pF gives f_u 0.65 MHz at tt and 0.50 MHz at ff, 0.3 times the light-load output pole, with Cgd/C_G 1/33
 XCG1 PG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCG2 PG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCG3 PG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -24,7 +24,7 @@ XCG10 PG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCG11 PG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Power-down pull-down on PG
-XMPDN PG PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPDN PG PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ empties 20 pF from 3 V in about 100 ns
 
 * Estimated wire loads
 CWPG PG VSS 100f
