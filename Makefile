@@ -3,7 +3,7 @@
 CONFIG := signoff/nahlo.toml
 PYTHON ?= python3
 
-.PHONY: all deps sizing demo unit signoff test plots clean
+.PHONY: all deps sizing demo unit signoff test crossings plots clean
 
 all: sizing
 
@@ -33,6 +33,15 @@ signoff: sizing
 	@cat signoff/pending
 
 test: unit signoff
+
+# Run each block's shortest bench at the crossings of the ranges, outside CI
+crossings: deps
+	bash tools/crossings.sh
+
+# Draw the datasheet plots from the last sign-off run, named by RUN
+plots: deps
+	@test -n "$(RUN)" || { echo "plots: set RUN to the run that made build/signoff/nahlo" >&2; exit 1; }
+	$(PYTHON) -m nahlo.plots --run "$(RUN)"
 
 clean:
 	rm -rf build

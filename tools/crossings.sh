@@ -1,0 +1,60 @@
+#!/usr/bin/env bash
+# Nahlo corner crossings
+set -uo pipefail
+cd "$(dirname "$0")/.."
+
+config=crossings/nahlo_crossings.toml
+table=build/signoff/nahlo_crossings/spec/table.md
+log=build/crossings/signoff.log
+doc=doc/crossings.md
+
+# Name the source of the run
+commit=$(git rev-parse --short HEAD) || { echo "crossings: no git commit to name" >&2; exit 1; }
+if [ -n "$(git status --porcelain -- cells benches nahlo crossings tools/crossings.sh)" ]; then
+  source="commit $commit with uncommitted changes under cells, benches, nahlo, crossings or tools"
+else
+  source="commit $commit"
+fi
+echo "== crossings: $source"
+
+# Run every crossing
+mkdir -p build/crossings
+rm -f "$table"
+echo "== signoff run $config"
+signoff run "$config" 2>&1 | tee "$log"
+status=${PIPESTATUS[0]}
+verdict=$(grep -E '^SIGNOFF [A-Z]+' "$log" | tail -n 1)
+
+# Fail when signoff left no table, since the doc would then be empty
+if [ ! -s "$table" ] || [ -z "$verdict" ]; then
+  echo "crossings: signoff (status $status) left no table or verdict, $doc not written" >&2
+  [ "$status" -ne 0 ] && exit "$status"
+  exit 1
+fi
+
+# Write the doc
+echo "== writing $doc"
+{
+  cat <<HEAD
+# Corner crossings
+
+This file is written by \`tools/crossings.sh\`, which ran \`signoff run $config\` on $source. Every figure below comes from the schematic (transistors of the kit with junction areas and estimated wire loads). None comes from an extracted layout or from the model.
+
+The shortest testbench of each block (\`dc\`, \`refbuf_loop\`, \`loop\`, \`load_step\` and \`function\`) was run once at the crossings of the specified ranges that the CI corners do not reach. The \`offset\`, \`psrr\`, \`dropout\`, \`iq\` and \`load_burst\` testbenches were not run at these corners. Rows that name a VIN range run at VIN 2.3 and 3.6 V at ss_hot and ff_cold, and at 2.05 V alone at ff_hot_low_vin.
+
+| Corner | Process | VIN (V) | VPUMP (V) | Temperature (C) | R and C |
+|---|---|---|---|---|---|
+| ss_hot | ss | 2.3 | 4.5 | 125 | high |
+| ff_cold | ff | 3.6 | 5.5 | -40 | low |
+| ff_hot_low_vin | ff | 2.05 | 4.5 | 125 | low |
+
+The verdict of the run was $verdict (exit status $status). These corners are outside CI and have no pending list, so every missed row fails the run. The design notes under \`doc/notes/\` give the cause of each miss.
+
+## Results
+
+HEAD
+  cat "$table"
+} > "$doc"
+
+echo "== crossings: $verdict, status $status"
+exit "$status"
