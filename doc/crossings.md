@@ -1,6 +1,6 @@
 # Corner crossings
 
-This file is written by `tools/crossings.sh`, which ran `signoff run crossings/nahlo_crossings.toml` on commit 1cc5f7b with uncommitted changes under cells, benches, nahlo, crossings or tools. Every figure below comes from the schematic (transistors of the kit with junction areas and estimated wire loads). None comes from an extracted layout or from the model.
+This file is written by `tools/crossings.sh`, which ran `signoff run crossings/nahlo_crossings.toml` on commit 9841a03. Every figure below comes from the schematic (transistors of the kit with junction areas and estimated wire loads). None comes from an extracted layout or from the model.
 
 The shortest testbench of each block (`dc`, `refbuf_loop`, `loop`, `load_step` and `function`) was run once at the crossings of the specified ranges that the CI corners do not reach. The `offset`, `psrr`, `dropout`, `iq` and `load_burst` testbenches were not run at these corners. Rows that name a VIN range run at VIN 2.3 and 3.6 V at ss_hot and ff_cold, and at 2.05 V alone at ff_hot_low_vin.
 
