@@ -40,12 +40,14 @@ echo "== writing $doc"
 
 This file is written by \`tools/crossings.sh\`, which ran \`signoff run $config\` on $source. Every figure below comes from the schematic (transistors of the kit with junction areas and estimated wire loads). None comes from an extracted layout or from the model.
 
-The shortest testbench of each block (\`dc\`, \`refbuf_loop\`, \`loop\`, \`load_step\` and \`function\`) was run once at the crossings of the specified ranges that the CI corners do not reach. The \`offset\`, \`psrr\`, \`dropout\`, \`iq\` and \`load_burst\` testbenches were not run at these corners. Rows that name a VIN range run at VIN 2.3 and 3.6 V at ss_hot and ff_cold, and at 2.05 V alone at ff_hot_low_vin.
+The shortest testbench of each block (\`dc\`, \`refbuf_loop\`, \`loop\`, \`load_step\` and \`function\`) was run once at the crossings of the specified ranges that the CI corners do not reach. The \`offset\`, \`psrr\`, \`dropout\`, \`iq\` and \`load_burst\` testbenches were not run at these corners. Rows that name a VIN range run at VIN 2.3 and 3.6 V at every corner but ff_hot_low_vin, which runs at 2.05 V alone. The corners ss_cold_low_rc and ff_hot_high_rc put the resistors and capacitors of the kit at the opposite extreme to the transistors.
 
 | Corner | Process | VIN (V) | VPUMP (V) | Temperature (C) | R and C |
 |---|---|---|---|---|---|
 | ss_hot | ss | 2.3 | 4.5 | 125 | high |
 | ff_cold | ff | 3.6 | 5.5 | -40 | low |
+| ss_cold_low_rc | ss | 2.3 | 4.5 | -40 | low |
+| ff_hot_high_rc | ff | 3.6 | 5.5 | 125 | high |
 | ff_hot_low_vin | ff | 2.05 | 4.5 | 125 | low |
 
 The verdict of the run was $verdict (exit status $status). These corners are outside CI and have no pending list, so every missed row fails the run. The design notes under \`doc/notes/\` give the cause of each miss.
