@@ -8,7 +8,7 @@
 XBIAS ibias pd tail vgp srcn vout adpn vpump 0 nahlo_bias
 XBUF vref vrefb vrefb tail pd vpump 0 nahlo_refbuf
 XPAIR vrefb vout vgn vgp mirp mirn pd 0 nahlo_cgpair
-XMIRROR vpump mirp mirn mx vgn srcn adp adpn 0 nahlo_mirror
+XMIRROR vpump mirp mirn mx vout vgn srcn adp adpn 0 nahlo_mirror
 XPASS vin py vout adp pd 0 nahlo_pass
 
 * Injection between the mirror output (lx) and the pass gate (ly)

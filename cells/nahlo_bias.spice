@@ -23,9 +23,10 @@ XMSRCL SRCX IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=6 nf=2 ad=3.48 as=
 XMSRCU SRCD IBIAS SRCX VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1.8 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 2 unit fingers
 XMSRCD SRCN SRCN SRCD VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ W/L 6 with its source above 2 V, Vgs 1.37 to 1.55 V
 
-* Output bleed, 55 uA
-XMBLDL BLDX IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=660 l=6 nf=55 ad=97.44 as=97.44 pd=688.2 ps=688.2 $ 55 unit fingers
-XMBLDU BLEED IBIAS BLDX VSS sky130_fd_pr__nfet_g5v0d10v5 w=660 l=1.8 nf=55 ad=97.44 as=97.44 pd=688.2 ps=688.2 $ 55 unit fingers
+* Output bleed, 25 uA
+* With the 29 uA of MNX in the mirror, the pass device carries 105 uA at the 50 uA load.
+XMBLDL BLDX IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=300 l=6 nf=25 ad=44.29 as=44.29 pd=312.8 ps=312.8 $ 25 unit fingers
+XMBLDU BLEED IBIAS BLDX VSS sky130_fd_pr__nfet_g5v0d10v5 w=300 l=1.8 nf=25 ad=44.29 as=44.29 pd=312.8 ps=312.8 $ 25 unit fingers
 
 * Adaptive bias, ADPN copied 1:1 into SNKR
 XMADPL ADPX ADPN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=48 l=6 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ 4 unit fingers, 3.75 uA each at the 15 uA peak

@@ -1,5 +1,5 @@
 * Nahlo fold mirrors and adaptive bias
-.subckt nahlo_mirror VPUMP MIRP MIRN PG VGN SRCN ADP ADPN VSS
+.subckt nahlo_mirror VPUMP MIRP MIRN PG VOUT VGN SRCN ADP ADPN VSS
 
 * PMOS fold mirror, charges PG from MNC
 * L is 1 um to hold the 1:1 ratio with 2 V between the diode and PG
@@ -9,6 +9,12 @@ XMPO PG MIRP VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=10 ad=34.8 as
 * NMOS fold mirror, discharges PG from MPC
 XMND MIRN MIRN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 nf=5 ad=17.4 as=17.4 pd=121.7 ps=121.7 $ gm/ID 7.3 at the 400 uA peak (4 uA/um)
 XMNO PG MIRN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 nf=5 ad=17.4 as=17.4 pd=121.7 ps=121.7 $ matches XMND, Kn = 1
+
+* Output sink, a copy of MPC's current into VOUT
+* The follower cannot sink, so after a release only this copy, the load and the bleed remove the
+* output charge. At rest it replaces 30 uA of the bleed. L is 0.5 um to keep the gate load on MIRN
+* near MND's own, because at 1 um the settling at ff_hot grew to 258 ns.
+XMNX VOUT MIRN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=34.8 as=34.8 pd=243.5 ps=243.5 $ about 11 times MND, 29 uA at rest at tt
 
 * Replica feed into MNR
 * L is 4 um because MPF sits 1 to 1.5 V deeper than MPB, and its surplus flows into VREFB

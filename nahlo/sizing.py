@@ -394,7 +394,7 @@ def budget(sized, curves, corner, loop):
 def print_budget(figures, loop):
     rows = [
         ("thermal voltage Ut", f"{figures['ut'] * 1e3:.3f}", "mV"),
-        ("light-load current (load plus bleed)", f"{figures['light'] * 1e6:.4g}", "uA"),
+        ("light-load current (load, bleed and MNX)", f"{figures['light'] * 1e6:.4g}", "uA"),
         ("output pole, weak-inversion bound I/Ut", f"{figures['pole_bound'] / 1e6:.4g}", "MHz"),
         ("output pole, pass device from table", f"{figures['pole'] / 1e6:.4g}", "MHz"),
         ("pass device gmb/gm (eta) at light load", f"{figures['eta']:.3f}", ""),
@@ -424,7 +424,7 @@ def main(argv=None):
     parser.add_argument("--targets", default=str(ROOT / "sizing" / "targets.csv"),
                         help="targets file (default: sizing/targets.csv)")
     parser.add_argument("--load-ua", type=float, default=50.0, help="light load (default: 50)")
-    parser.add_argument("--bleed-ua", type=float, default=55.0, help="output bleed (default: 55)")
+    parser.add_argument("--bleed-ua", type=float, default=55.0, help="standing sink on VOUT, the bleed and MNX at rest (default: 55)")
     parser.add_argument("--c-out-pf", type=float, default=200.0,
                         help="output capacitance (default: 200)")
     parser.add_argument("--kp", type=float, default=1.0, help="PMOS fold mirror ratio (default: 1)")

@@ -1,6 +1,6 @@
 # Nahlo
 
-Nahlo is a capacitor-free 1.8 V linear regulator for the digital core of a power-management chip in SKY130. An NMOS source follower drives the output, and its gate is charged by a common-gate error stage whose input devices have their sources at the buffered reference and at the output. The error stage is folded through PMOS mirrors on VPUMP, which sits above VIN. A drop at the output raises the current of the output-side common-gate device far beyond its bias, and the mirror carries that current to the pass gate. A complementary PMOS half does the same for a rise of the output, so the gate is also discharged quickly. There is no Miller capacitor and no external capacitor. The output carries 200 pF of on-chip MIM decoupling.
+Nahlo is a capacitor-free 1.8 V linear regulator for the digital core of a power-management chip in SKY130. An NMOS source follower drives the output, and its gate is charged by a common-gate error stage whose input devices have their sources at the buffered reference and at the output. The error stage is folded through PMOS mirrors on VPUMP, which sits above VIN. A drop at the output raises the current of the output-side common-gate device far beyond its bias, and the mirror carries that current to the pass gate. A complementary PMOS half does the same for a rise of the output, so the gate is also discharged quickly, and a copy of its current (MNX) sinks the output, which the follower cannot do. There is no Miller capacitor and no external capacitor. The output carries 200 pF of on-chip MIM decoupling.
 
 The pass device and the mirrors use 5 V devices (g5v0d10v5), because the pass gate sits above the 1.8 V oxide rating. VPUMP comes from the chip's 5 V domain.
 
@@ -14,40 +14,55 @@ The pass device and the mirrors use 5 V devices (g5v0d10v5), because the pass ga
    20 uA    self-cascode NMOS mirror               |       |            |
                             [nahlo_mirror] MPD/MPO on VPUMP --> PG --> [nahlo_pass] MNP --> VOUT
                                            MND/MNO to VSS  <--- PG     C_G, MNS (1:500), PD pull-down
+                                           MNX (copy of MND) sinks VOUT
                                            MPA <-- MNS drain: adaptive bias into MNR and MPR
 ```
 
 | Block | File | Contents |
 |---|---|---|
-| Bias | `cells/nahlo_bias.spice` | Self-cascode NMOS mirror fed by 20 uA: buffer tail (10 uA), MPR sink (2 uA), MNR feed sink (2 uA), output bleed (55 uA), adaptive-bias copy into the MPR sink |
+| Bias | `cells/nahlo_bias.spice` | Self-cascode NMOS mirror fed by 20 uA: buffer tail (20 uA), MPR sink (2 uA), MNR feed sink (2 uA), output bleed (25 uA), adaptive-bias copy into the MPR sink |
 | Reference buffer | `cells/nahlo_refbuf.spice` | Five-transistor OTA in unity gain, long channels, 20 pF on VREFB |
 | Input pair | `cells/nahlo_cgpair.spice` | MNR/MNC and MPR/MPC common-gate pair, PD clamps on VGN and VGP |
-| Mirrors | `cells/nahlo_mirror.spice` | PMOS and NMOS fold mirrors, MNR feed, adaptive-bias mirror MPA |
+| Mirrors | `cells/nahlo_mirror.spice` | PMOS and NMOS fold mirrors, output sink MNX (a copy of MPC into VOUT), MNR feed, adaptive-bias mirror MPA |
 | Pass device | `cells/nahlo_pass.spice` | MNP (W/L 4000), sense device MNS, 20 pF gate capacitor C_G, PD pull-down |
 | Core | `cells/nahlo_core.spice` | Input pair, mirrors and pass device (the part to be drawn) |
 | Top | `cells/nahlo.spice` | Core, bias and buffer |
 
-## Ports
+## Pins and curves
 
-| Pin | Type | Range | Function |
-|---|---|---|---|
-| VIN | supply | 2.05 to 3.6 V | Pass device drain |
-| VPUMP | supply | 4.5 to 5.5 V | Mirrors and buffer, from the chip's 5 V domain |
-| VSS | ground | 0 V | |
-| VOUT | output | 1.80 V, 50 uA to 5 mA | Regulated core supply, 200 pF of MIM on chip |
-| VREF | input | 1.80 V behind 10 kohm | Reference from the bandgap |
-| IBIAS | input | 20 uA into the pin | Bias current |
-| PD | input | low at most 0.4 V, high at least 1.6 V | Power-down, active high |
-
-PD pulls PG, VGN, VGP and VREFB to VSS and stops the bias mirror, so no branch from VIN or VPUMP carries current and VOUT falls with its load. PD must stay high until VIN is valid, because a loop that starts on a low VIN drives PG to the top of VPUMP while VOUT is still near 0 V. When PD falls, VREFB rises at the buffer's slew rate into its 20 pF, and VOUT follows it as a soft start.
+The pins, the operating conditions, the figures at each corner and the main curves are in `doc/datasheet.md`.
 
 ## Results
 
-Every figure below comes from the schematic (transistors of the kit with junction areas and estimated wire loads, no layout), from the run `signoff run signoff/nahlo.toml` that `make test` makes, at the corners tt (3.3 V, 5.0 V, 27 C), ss_cold (ss, 2.3 V, 4.5 V, -40 C) and ff_hot (ff, 3.6 V, 5.5 V, 125 C). Rows that name a VIN range run at VIN 2.3 and 3.6 V at every corner. Nothing here comes from an extracted layout or from a model yet.
+Every figure below comes from the schematic (transistors of the kit with junction areas and estimated wire loads, no layout), from the run `signoff run signoff/nahlo.toml` that `make test` makes (this table is that run's `build/signoff/nahlo/spec/table.md` at commit 0a1392f), at the corners tt (3.3 V, 5.0 V, 27 C), ss_cold (ss, 2.3 V, 4.5 V, -40 C) and ff_hot (ff, 3.6 V, 5.5 V, 125 C). Rows that name a VIN range run at VIN 2.3 and 3.6 V at every corner. Nothing here comes from an extracted layout or from a model yet.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Droop, 50 uA to 5 mA step | at most 200 | 235.93 | mV | ff_hot vdd=3.6 | 140.11 | 235.93 | missed on the schematic |
+| Settling to within 18 mV of final after the step | at most 200 | 176.03 | ns | ff_hot vdd=2.3 | 96.393 | 176.03 | met on the schematic |
+| Overshoot, 5 mA to 50 uA release | at most 200 | 138.54 | mV | ff_hot vdd=3.6 | 83.158 | 138.54 | met on the schematic |
+| Recovery to within 18 mV of final after the release | at most 2 | 0.80514 | us | ff_hot vdd=3.6 | 0.59057 | 0.80514 | met on the schematic |
+| Untrimmed DC error against the reference, 50 uA to 5 mA | at least -30, at most 30 | 7.2042 | mV | ff_hot vdd=3.6 | -3.1715 | 7.2042 | met on the schematic |
+| DC error, mean and 3 sigma over mismatch | at least -30, at most 30 | 7.3035 | mV | tt, 3sigma of 30 samples | -0.39292 | 7.3035 | met on the schematic |
+| Rejection from VIN at 10 kHz, 5 mA | at least 40 | 52.641 | dB | ff_hot vdd=2.3 | 52.641 | 64.417 | met on the schematic |
+| Rejection from VIN at 1 MHz, 5 mA | at least 25 | 36.72 | dB | ff_hot vdd=3.6 | 36.72 | 39.011 | met on the schematic |
+| Rejection from VPUMP at 1 MHz, 5 mA | at least 20 | 29.188 | dB | ff_hot | 29.188 | 31.489 | met on the schematic (stretch) |
+| Output with VIN at 2.05 V and a 5 mA load | at least 1.75 | 1.7964 | V | ss_cold vdd=2.05 | 1.7964 | 1.7964 | met on the schematic |
+| Regulation loop phase margin, 50 uA to 5 mA | at least 45 | 55.641 | deg | ff_hot iload=5e-05 | 55.641 | 74.439 | met on the schematic |
+| Reference buffer phase margin in unity gain | at least 60 | 93.652 | deg | ss_cold | 93.652 | 95.437 | met on the schematic |
+| Current from VIN and VPUMP at 50 uA, less the load and the bias input | at most 100 | 85.323 | uA | tt | 85.323 | 85.323 | met on the schematic |
+| Whole circuit, settled output error in each phase, typical corner | at least -30, at most 30 | 3.493 | mV | tt | -0.58109 | 3.493 | met on the schematic |
+| Whole circuit, settled output error in each phase | at least -30, at most 30 | 7.2043 | mV | ff_hot | -3.1715 | 7.2043 | met on the schematic |
+| Power-down release to within 18 mV of final | at most 20 | 13.852 | us | ss_cold | 9.9884 | 13.852 | met on the schematic |
+| Output overshoot during start-up | at most 200 | 1.114e-07 | mV | tt | 4.52e-08 | 1.114e-07 | met on the schematic |
+| Model droop against transistor droop, same corner | at least -20, at most 20 |  | % |  |  |  | not measured |
+| Droop under a pseudo-random burst of logic load (model) | at most 200 |  | mV |  |  |  | not measured |
+| Droop of a 5 mA step 50 ns to 2 us after a release | at most 200 | 354.24 | mV | ff_hot vdd=3.6 | 192.98 | 354.24 | missed on the schematic |
+| Output at the end of each power-down phase | at most 100 | 0.61374 | mV | tt | 0.4488 | 0.61374 | met on the schematic |
+| Current from VIN at the end of each power-down phase | at most 1 | 0.53797 | uA | ff_hot | 1.1571e-05 | 0.53797 | met on the schematic |
+| Current from VPUMP at the end of each power-down phase | at most 1 | 0.26414 | uA | ff_hot | 0.039582 | 0.26414 | met on the schematic |
 
-The verdict of that run is SIGNOFF OPEN: every row that misses, and every part of the specification not built yet, is listed in `signoff/pending` with its best figure. The design notes under `doc/notes/` give the cause of each miss, and `doc/design_review.rst` the review findings with the row that covers each.
+The verdict of that run is SIGNOFF OPEN: every row that misses, and every part of the specification not built yet, is listed in `signoff/pending` with its best figure. The design notes under `doc/notes/` give the cause of each miss, and `doc/design_review.rst` the review findings with the row that covers each. `doc/datasheet.md` gives the main curves, and `doc/crossings.md` the run at the crossings of the ranges outside CI (`make crossings`), whose three misses are also in `signoff/pending`.
 
 ## Getting started
 
@@ -65,7 +80,7 @@ Run the tests (unit tests of the scripts, the device sweep and sizing, then `sig
 make test
 ```
 
-`.ci/run` installs the packages and calls `make test`. `make sizing` alone sweeps the devices into `build/gmid/` and prints each device's width and the loop budget.
+`.ci/run` installs the packages and calls `make test`. `make sizing` alone sweeps the devices into `build/gmid/` and prints each device's width and the loop budget. After a sign-off run, `make plots RUN="..."` redraws the datasheet curves under `doc/img/` from its waveforms, printing the run's name under each, and `make crossings` runs the shortest benches at the crossings of the ranges and rewrites `doc/crossings.md`; neither is part of CI.
 
 ## Benches
 
