@@ -25,7 +25,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - R2
      - Droop scales with Ut, so a 160 mV typical budget becomes about 212 mV at ff, 125 C.
      - Serious
-     - Budgets closed at ff, 125 C, Ib near 2 uA, a 55 uA bleed, pass device at W/L 4000. The first cut still misses at ff_hot (see ``doc/notes/droop-ff-hot.md``).
+     - Budgets closed at ff, 125 C, Ib near 2 uA, about 55 uA of standing sink on VOUT (now a 25 uA bleed and the 29 uA of MNX), pass device at W/L 4000. The first cut still misses at ff_hot (see ``doc/notes/droop-ff-hot.md``).
      - Row ``droop`` at ff_hot, VIN 2.3 and 3.6 V (pending).
    * - R3
      - The linear settling tail after slewing has a load-independent time constant of 137 to 177 ns at 125 C.
@@ -73,10 +73,10 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - Low-voltage cascodes in ``nahlo_bias``.
      - Every row at ss_cold.
    * - C1
-     - A 5 mA step soon after a release finds PG over-discharged, because MNO keeps sinking while VOUT falls back. The first cut droops 262 mV at tt and 350 mV at ff_hot for a step 200 ns after a release, against 183 mV and 239 mV from rest.
+     - A 5 mA step soon after a release finds PG over-discharged, because MNO keeps sinking while VOUT falls back. The schematic droops 266 mV at tt and 354 mV at ff_hot (VIN 3.6 V) for a step after a release, against 181 mV and 236 mV from rest (``signoff run`` at commit 0a1392f).
      - Serious
-     - Still open. An ideal clamp on PG at 10 mV below its light-load level gave 205 mV at tt, so a clamp alone is not enough (``doc/notes/droop-after-release.md``).
-     - Row ``droop_after_release`` (bench ``load_burst``, steps 50 ns to 2 us after a release), pending.
+     - Fixed at the cause: MNX copies MPC's current into VOUT, so the output falls back with the gate, and the bleed fell from 55 to 25 uA. An ideal PG clamp was tried first and reached only 205 mV at tt. A step after a release now droops within 2 mV of a step from rest: 181 mV at tt, 232 mV at ff_hot (``signoff run`` at commit c795e94, ``doc/notes/droop-after-release.md``).
+     - Row ``droop_after_release`` (bench ``load_burst``, steps 50 ns to 2 us after a release), met at tt and ss_cold, pending at ff_hot with row ``droop``.
    * - C2
      - A power-down pin that does nothing passes every start-up row, because VOUT is already at 1.8 V when PD falls, and PD is never asserted while the regulator runs.
      - Serious

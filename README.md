@@ -34,35 +34,35 @@ The pins, the operating conditions, the figures at each corner and the main curv
 
 ## Results
 
-Every figure below comes from the schematic (transistors of the kit with junction areas and estimated wire loads, no layout), from the run `signoff run signoff/nahlo.toml` that `make test` makes (this table is that run's `build/signoff/nahlo/spec/table.md` at commit 0a1392f), at the corners tt (3.3 V, 5.0 V, 27 C), ss_cold (ss, 2.3 V, 4.5 V, -40 C) and ff_hot (ff, 3.6 V, 5.5 V, 125 C). Rows that name a VIN range run at VIN 2.3 and 3.6 V at every corner. Nothing here comes from an extracted layout or from a model yet.
+Every figure below comes from the schematic (transistors of the kit with junction areas and estimated wire loads, no layout), from the run `signoff run signoff/nahlo.toml` that `make test` makes (this table is that run's `build/signoff/nahlo/spec/table.md` at commit c795e94), at the corners tt (3.3 V, 5.0 V, 27 C), ss_cold (ss, 2.3 V, 4.5 V, -40 C) and ff_hot (ff, 3.6 V, 5.5 V, 125 C). Rows that name a VIN range run at VIN 2.3 and 3.6 V at every corner. Nothing here comes from an extracted layout or from a model yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Droop, 50 uA to 5 mA step | at most 200 | 235.93 | mV | ff_hot vdd=3.6 | 140.11 | 235.93 | missed on the schematic |
-| Settling to within 18 mV of final after the step | at most 200 | 176.03 | ns | ff_hot vdd=2.3 | 96.393 | 176.03 | met on the schematic |
-| Overshoot, 5 mA to 50 uA release | at most 200 | 138.54 | mV | ff_hot vdd=3.6 | 83.158 | 138.54 | met on the schematic |
-| Recovery to within 18 mV of final after the release | at most 2 | 0.80514 | us | ff_hot vdd=3.6 | 0.59057 | 0.80514 | met on the schematic |
-| Untrimmed DC error against the reference, 50 uA to 5 mA | at least -30, at most 30 | 7.2042 | mV | ff_hot vdd=3.6 | -3.1715 | 7.2042 | met on the schematic |
-| DC error, mean and 3 sigma over mismatch | at least -30, at most 30 | 7.3035 | mV | tt, 3sigma of 30 samples | -0.39292 | 7.3035 | met on the schematic |
-| Rejection from VIN at 10 kHz, 5 mA | at least 40 | 52.641 | dB | ff_hot vdd=2.3 | 52.641 | 64.417 | met on the schematic |
-| Rejection from VIN at 1 MHz, 5 mA | at least 25 | 36.72 | dB | ff_hot vdd=3.6 | 36.72 | 39.011 | met on the schematic |
-| Rejection from VPUMP at 1 MHz, 5 mA | at least 20 | 29.188 | dB | ff_hot | 29.188 | 31.489 | met on the schematic (stretch) |
-| Output with VIN at 2.05 V and a 5 mA load | at least 1.75 | 1.7964 | V | ss_cold vdd=2.05 | 1.7964 | 1.7964 | met on the schematic |
-| Regulation loop phase margin, 50 uA to 5 mA | at least 45 | 55.641 | deg | ff_hot iload=5e-05 | 55.641 | 74.439 | met on the schematic |
-| Reference buffer phase margin in unity gain | at least 60 | 93.652 | deg | ss_cold | 93.652 | 95.437 | met on the schematic |
-| Current from VIN and VPUMP at 50 uA, less the load and the bias input | at most 100 | 85.323 | uA | tt | 85.323 | 85.323 | met on the schematic |
-| Whole circuit, settled output error in each phase, typical corner | at least -30, at most 30 | 3.493 | mV | tt | -0.58109 | 3.493 | met on the schematic |
-| Whole circuit, settled output error in each phase | at least -30, at most 30 | 7.2043 | mV | ff_hot | -3.1715 | 7.2043 | met on the schematic |
-| Power-down release to within 18 mV of final | at most 20 | 13.852 | us | ss_cold | 9.9884 | 13.852 | met on the schematic |
-| Output overshoot during start-up | at most 200 | 1.114e-07 | mV | tt | 4.52e-08 | 1.114e-07 | met on the schematic |
+| Droop, 50 uA to 5 mA step | at most 200 | 231.82 | mV | ff_hot vdd=3.6 | 142.76 | 231.82 | missed on the schematic |
+| Settling to within 18 mV of final after the step | at most 200 | 143.68 | ns | ff_hot vdd=3.6 | 97.345 | 143.68 | met on the schematic |
+| Overshoot, 5 mA to 50 uA release | at most 200 | 108.8 | mV | ff_hot vdd=3.6 | 70.028 | 108.8 | met on the schematic |
+| Recovery to within 18 mV of final after the release | at most 2 | 0.16581 | us | ss_cold vdd=3.6 | 0.089896 | 0.16581 | met on the schematic |
+| Untrimmed DC error against the reference, 50 uA to 5 mA | at least -30, at most 30 | 7.1399 | mV | ff_hot vdd=3.6 | -3.2054 | 7.1399 | met on the schematic |
+| DC error, mean and 3 sigma over mismatch | at least -30, at most 30 | 7.0796 | mV | tt, 3sigma of 30 samples | -0.11333 | 7.0796 | met on the schematic |
+| Rejection from VIN at 10 kHz, 5 mA | at least 40 | 52.248 | dB | ff_hot vdd=2.3 | 52.248 | 64.294 | met on the schematic |
+| Rejection from VIN at 1 MHz, 5 mA | at least 25 | 36.867 | dB | ff_hot vdd=3.6 | 36.867 | 39.078 | met on the schematic |
+| Rejection from VPUMP at 1 MHz, 5 mA | at least 20 | 29.247 | dB | ff_hot | 29.247 | 31.513 | met on the schematic (stretch) |
+| Output with VIN at 2.05 V and a 5 mA load | at least 1.75 | 1.7963 | V | ss_cold vdd=2.05 | 1.7963 | 1.7963 | met on the schematic |
+| Regulation loop phase margin, 50 uA to 5 mA | at least 45 | 63.554 | deg | ss_cold iload=5e-05 | 63.554 | 74.731 | met on the schematic |
+| Reference buffer phase margin in unity gain | at least 60 | 94.509 | deg | ss_cold | 94.509 | 96.777 | met on the schematic |
+| Current from VIN and VPUMP at 50 uA, less the load and the bias input | at most 100 | 84.615 | uA | tt | 84.615 | 84.615 | met on the schematic |
+| Whole circuit, settled output error in each phase, typical corner | at least -30, at most 30 | 3.4966 | mV | tt | -0.63082 | 3.4966 | met on the schematic |
+| Whole circuit, settled output error in each phase | at least -30, at most 30 | 7.1399 | mV | ff_hot | -3.2054 | 7.1399 | met on the schematic |
+| Power-down release to within 18 mV of final | at most 20 | 13.977 | us | ss_cold | 10.142 | 13.977 | met on the schematic |
+| Output overshoot during start-up | at most 200 | 0.07859 | mV | ff_hot | 2.5887e-08 | 0.07859 | met on the schematic |
 | Model droop against transistor droop, same corner | at least -20, at most 20 |  | % |  |  |  | not measured |
 | Droop under a pseudo-random burst of logic load (model) | at most 200 |  | mV |  |  |  | not measured |
-| Droop of a 5 mA step 50 ns to 2 us after a release | at most 200 | 354.24 | mV | ff_hot vdd=3.6 | 192.98 | 354.24 | missed on the schematic |
-| Output at the end of each power-down phase | at most 100 | 0.61374 | mV | tt | 0.4488 | 0.61374 | met on the schematic |
-| Current from VIN at the end of each power-down phase | at most 1 | 0.53797 | uA | ff_hot | 1.1571e-05 | 0.53797 | met on the schematic |
-| Current from VPUMP at the end of each power-down phase | at most 1 | 0.26414 | uA | ff_hot | 0.039582 | 0.26414 | met on the schematic |
+| Droop of a 5 mA step 50 ns to 2 us after a release | at most 200 | 231.6 | mV | ff_hot vdd=3.6 | 142.75 | 231.6 | missed on the schematic |
+| Output at the end of each power-down phase | at most 100 | 0.6108 | mV | ff_hot | 0.21591 | 0.6108 | met on the schematic |
+| Current from VIN at the end of each power-down phase | at most 1 | 0.53797 | uA | ff_hot | 1.157e-05 | 0.53797 | met on the schematic |
+| Current from VPUMP at the end of each power-down phase | at most 1 | 0.26418 | uA | ff_hot | 0.039549 | 0.26418 | met on the schematic |
 
-The verdict of that run is SIGNOFF OPEN: every row that misses, and every part of the specification not built yet, is listed in `signoff/pending` with its best figure. The design notes under `doc/notes/` give the cause of each miss, and `doc/design_review.rst` the review findings with the row that covers each. `doc/datasheet.md` gives the main curves, and `doc/crossings.md` the run at the crossings of the ranges outside CI (`make crossings`), whose three misses are also in `signoff/pending`.
+The verdict of that run is SIGNOFF OPEN: every row that misses, and every part of the specification not built yet, is listed in `signoff/pending` with its best figure. The design notes under `doc/notes/` give the cause of each miss, and `doc/design_review.rst` the review findings with the row that covers each. `doc/datasheet.md` gives the main curves, and `doc/crossings.md` the run at the crossings of the ranges outside CI (`make crossings`), whose four misses are also in `signoff/pending`.
 
 ## Getting started
 

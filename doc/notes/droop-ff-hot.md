@@ -1,6 +1,6 @@
 # Droop at ff, 125 C
 
-The regulator droops 181 mV at tt and 236 mV at ff_hot (VIN 3.6 V) on the 50 uA to 5 mA step, against the specification's 200 mV (schematic, `signoff run signoff/nahlo.toml`). The attempts below were single `load_step` runs at ff_hot, first on a scratch copy with ideal stand-ins for the bias and the reference buffer, later on the whole circuit.
+The regulator droops 181 mV at tt and 232 mV at ff_hot (VIN 3.6 V) on the 50 uA to 5 mA step, against the specification's 200 mV (schematic, `signoff run signoff/nahlo.toml` at commit c795e94; 236 mV at ff_hot before the output sink MNX). The attempts below were single `load_step` runs at ff_hot, first on a scratch copy with ideal stand-ins for the bias and the reference buffer, later on the whole circuit.
 
 ## Cause
 
@@ -34,5 +34,8 @@ Each attempt was one `load_step` run at ff_hot, VIN 3.6 V.
 | MNP 8000/0.5, C_G 60 pF, Ib 6 uA | stand-ins | 224 mV |
 | 5 pF from VGN and VGP to VSS, buffer tail 20 uA (now in the schematic) | whole circuit | 236 mV |
 | plus 2, 5 or 10 pF from VOUT to MIRP (scratch only, not in the plan) | whole circuit | 233, 230, 227 mV |
+| Output sink MNX 200/0.5 with the bleed cut to 25 uA (now in the schematic) | whole circuit | 232 mV |
+| plus C_G cut to 14.6 pF (8 of 11 MIM units) | whole circuit | 232 mV |
+| plus C_G cut to 11 pF (6 units) | whole circuit | 234 mV, settling 215 ns |
 
-A VGN bypass doubled MNC's peak current, but the minimum still came before PG moved. A wider pass device lowers the frozen swing, but its larger Cgs pulls PG down with VOUT. None of these reaches 200 mV, so the row stays pending. The capacitor from VOUT to MIRP feeds the droop straight into the PMOS fold mirror and raised the phase margin at 50 uA from 56 to 60 degrees, but 10 pF bought only 9 mV. A gate drive that delivers about 100 uA within 10 ns of the edge is a change to the architecture and must be reviewed before it is drawn.
+A VGN bypass doubled MNC's peak current, but the minimum still came before PG moved. A wider pass device lowers the frozen swing, but its larger Cgs pulls PG down with VOUT. A smaller C_G did not help either, because the minimum comes before PG has moved at all. None of these reaches 200 mV, so the row stays pending. The capacitor from VOUT to MIRP feeds the droop straight into the PMOS fold mirror and raised the phase margin at 50 uA from 56 to 60 degrees, but 10 pF bought only 9 mV. A gate drive that delivers about 100 uA within 10 ns of the edge is a change to the architecture and must be reviewed before it is drawn.
