@@ -14,7 +14,7 @@ XMNO PG MIRN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 nf=5 ad=17.4 as=17.4
 * The follower cannot sink, so after a release only this copy, the load and the bleed remove the
 * output charge. At rest it replaces 30 uA of the bleed. L is 0.5 um to keep the gate load on MIRN
 * near MND's own, because at 1 um the settling at ff_hot grew to 258 ns.
-XMNX VOUT MIRN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=34.8 as=34.8 pd=243.5 ps=243.5 $ about 11 times MND, 29 uA at rest at tt
+XMNX VOUT MIRN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=34.8 as=34.8 pd=243.5 ps=243.5 $ W/L 4 times MND, but at L 0.5 it carries about 11 times MND's current, 29 uA at rest at tt
 
 * Replica feed into MNR
 * L is 4 um because MPF sits 1 to 1.5 V deeper than MPB, and its surplus flows into VREFB

@@ -17,6 +17,16 @@ else
 fi
 echo "== crossings: $source"
 
+# List the corners from the configuration, so the doc cannot drift from it
+corners=$(python3 - "$config" <<'PY'
+import sys, tomllib
+with open(sys.argv[1], "rb") as f:
+    for c in tomllib.load(f)["corner"]:
+        rc = c["res"] if c["res"] == c["cap"] else f"R {c['res']}, C {c['cap']}"
+        print(f"| {c['name']} | {c['process']} | {c['vdd']} | {c['params']['vpump']} | {c['temp']} | {rc} |")
+PY
+) || { echo "crossings: cannot read the corners of $config" >&2; exit 1; }
+
 # Run every crossing
 mkdir -p build/crossings
 rm -f "$table"
@@ -44,11 +54,7 @@ The shortest testbench of each block (\`dc\`, \`refbuf_loop\`, \`loop\`, \`load_
 
 | Corner | Process | VIN (V) | VPUMP (V) | Temperature (C) | R and C |
 |---|---|---|---|---|---|
-| ss_hot | ss | 2.3 | 4.5 | 125 | high |
-| ff_cold | ff | 3.6 | 5.5 | -40 | low |
-| ss_cold_low_rc | ss | 2.3 | 4.5 | -40 | low |
-| ff_hot_high_rc | ff | 3.6 | 5.5 | 125 | high |
-| ff_hot_low_vin | ff | 2.05 | 4.5 | 125 | low |
+$corners
 
 The verdict of the run was $verdict (exit status $status). These corners are outside CI and have no pending list, so every missed row fails the run. The design notes under \`doc/notes/\` give the cause of each miss.
 
