@@ -2,21 +2,26 @@
 
 CONFIG := signoff/nahlo.toml
 PYTHON ?= python3
+BLOCKS := nahlo_pass
 
-.PHONY: all deps sizing demo unit signoff test crossings plots clean
+.PHONY: all deps sizing layout demo unit signoff test crossings plots clean
 
 all: sizing
 
 # Install the Python packages and stop on a missing tool
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
-	@for tool in ngspice signoff; do command -v $$tool > /dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@for tool in ngspice magic signoff; do command -v $$tool > /dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 
 # Sweep the devices and size the blocks
 sizing: deps
 	$(PYTHON) -m nahlo.gmid --out build/gmid
 	$(PYTHON) -m nahlo.sizing --tables build/gmid --targets sizing/targets.csv --c-g-pf 20
 	$(PYTHON) -m nahlo.sizing --tables build/gmid --targets sizing/targets.csv --c-g-pf 20 --budget-corner ff
+
+# Draw the block layouts into build/gds
+layout: deps
+	@for block in $(BLOCKS); do $(PYTHON) layout/$$block.py || exit 1; done
 
 # Run the whole regulator at the typical corner
 demo: deps
@@ -26,9 +31,10 @@ demo: deps
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-# Judge every row at every corner, then list what is still open
-signoff: sizing
+# Judge every row at every corner, then each drawn block, then list what is still open
+signoff: sizing layout
 	signoff run $(CONFIG)
+	@for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

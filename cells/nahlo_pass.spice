@@ -26,7 +26,4 @@ XCG11 PG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * Power-down pull-down on PG
 XMPDN PG PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ empties 20 pF from 3 V in about 100 ns
 
-* Estimated wire loads
-CWPG PG VSS 100f
-CWVO VOUT VSS 200f
 .ends nahlo_pass
