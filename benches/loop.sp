@@ -5,10 +5,10 @@
 .include benches/fixture.spice
 
 * Regulator built from its blocks, opened at PG
-XBIAS ibias pd tail vgp srcn vout adpn vpump 0 nahlo_bias
+XBIAS ibias pd tail vgp srcn sense vout adpn vpump 0 nahlo_bias
 XBUF vref vrefb vrefb tail pd vpump 0 nahlo_refbuf
 XPAIR vrefb vout vgn vgp mirp mirn pd 0 nahlo_cgpair
-XMIRROR vpump mirp mirn mx vout vgn srcn adp adpn 0 nahlo_mirror
+XMIRROR vpump mirp mirn mx vout vgn vrefb srcn sense adp adpn pd 0 nahlo_mirror
 XPASS vin py vout adp pd 0 nahlo_pass
 
 * Injection between the mirror output (lx) and the pass gate (ly)

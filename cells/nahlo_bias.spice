@@ -1,5 +1,5 @@
 * Nahlo bias mirror
-.subckt nahlo_bias IBIAS PD TAIL SNKR SRCN BLEED ADPN VPUMP VSS
+.subckt nahlo_bias IBIAS PD TAIL SNKR SRCN SNKS BLEED ADPN VPUMP VSS
 
 * Self-cascode reference, 20 uA
 * Every mirror leg is a self-cascode of 1 uA fingers. The lower device sits in triode a few Ut
@@ -22,6 +22,10 @@ XMSNKU SNKR IBIAS SNKX VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1.8 nf=2 ad=3.48 
 XMSRCL SRCX IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=6 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 2 unit fingers
 XMSRCU SRCD IBIAS SRCX VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1.8 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 2 unit fingers
 XMSRCD SRCN SRCN SRCD VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ W/L 6 with its source above 2 V, Vgs 1.37 to 1.55 V
+
+* Droop-boost sense sink, 4 uA
+XMSNSL SNSX IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=48 l=6 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ 4 unit fingers, matched to the MNR feed leg that sets the trip feed
+XMSNSU SNKS IBIAS SNSX VSS sky130_fd_pr__nfet_g5v0d10v5 w=48 l=1.8 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ 4 unit fingers
 
 * Output bleed, 25 uA
 * With the 29 uA of MNX in the mirror, the pass device carries 105 uA at the 50 uA load.
