@@ -1,16 +1,26 @@
 # Nahlo build and checks
 
 CONFIG := signoff/nahlo.toml
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+
+# Put the environment's Python first, so that signoff's post scripts use it too
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
 BLOCKS := nahlo_pass
 
 .PHONY: all deps sizing layout demo unit signoff test crossings plots clean
 
 all: sizing
 
-# Install the Python packages and stop on a missing tool
-deps:
+# Make the virtual environment and install the Python packages into it
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+# Stop on a missing tool
+deps: $(VENV)/done
 	@for tool in ngspice magic signoff; do command -v $$tool > /dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 
 # Sweep the devices and size the blocks

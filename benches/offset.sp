@@ -13,5 +13,9 @@ set num_threads=1
 op
 let error = 1000*(v(vout) - 1.8)
 echo "error_mv = $&error"
+
+* Read the boost's trip diode, which must be off at rest
+let trip_vsg = 1000*(v(vpump) - v(xdut.xcore.xmirror.trip))
+echo "trip_vsg_mv = $&trip_vsg"
 .endc
 .end
