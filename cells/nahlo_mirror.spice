@@ -31,8 +31,8 @@ XMPA2 ADPN ADP VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=1 ad=11.6 as
 * Droop boost, sense side
 * CC differentiates a fall of VOUT onto SENSE, which the 4 uA sink in the bias holds one Vgs under
 * VREFB. The detector then carries 4 uA times exp(dV/nUt). MDET is a thin-oxide device because
-* its n near 1.35 gives half again the gain of a 5 V device; the cascode on VGN keeps its drain
-* near 1.5 V and its Vgs under 1 V at every corner.
+* its n near 1.35 gives half again the gain of a 5 V device. The cascode on VGN holds its drain
+* near 1.8 V, so it never sees more than 1.9 V.
 XCC VOUT SENSE sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, 5 times the sense-node parasitics, 13 mV less droop at ff_hot than 2.5 pF
 XMDET DETD VREFB SENSE VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=61.7 ps=61.7 $ weak inversion to the 30 uA peak (0.6 uA/um)
 XMDCAS DETC VGN DETD VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ takes the drop above DETD, small so TRIP stays light
@@ -40,13 +40,13 @@ XMDSW TRIP EN DETC VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.
 
 * Droop boost, trip side
 * The feed sources twice the sink current into TRIP, so at rest TRIP sits near VPUMP and MTD and
-* MBST are off. MFC is a triode resistor of about 130 kohm that parks TRIP about 0.3 V under
+* MBST are off. MFC is a triode resistor of about 60 kohm that parks TRIP about 0.3 V under
 * VPUMP and keeps the feed's own capacitance off TRIP. Past the trip point the excess of the
 * detector current flows in MTD, and MBST copies it 40 times into PG.
 XMFEED FD SRCN VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.2 $ 4 times MPB at the same L, 8 uA trip current against the 4 uA sink
 XMFC TRIP VREFB FD VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ triode, Vsg above 2.7 V
 XMTD TRIP TRIP VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrowest diode that keeps the boost ratio at 40
-XMBST PG TRIP VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7 $ 0.6 mA peak into PG at ff_hot, wider overshoots after the step
+XMBST PG TRIP VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7 $ 0.94 mA peak into PG, 4 to 5 pC a step, wider overshoots after the step
 
 * Boost enable
 * EN follows VPUMP while the bias runs and falls with PD, so the boost cannot fire while PD

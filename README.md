@@ -2,6 +2,8 @@
 
 Nahlo is a capacitor-free 1.8 V linear regulator for the digital core of a power-management chip in SKY130. An NMOS source follower drives the output, and its gate is charged by a common-gate error stage whose input devices have their sources at the buffered reference and at the output. The error stage is folded through PMOS mirrors on VPUMP, which sits above VIN. A drop at the output raises the current of the output-side common-gate device far beyond its bias, and the mirror carries that current to the pass gate. A complementary PMOS half does the same for a rise of the output, so the gate is also discharged quickly, and a copy of its current (MNX) sinks the output, which the follower cannot do. There is no Miller capacitor and no external capacitor. The output carries 200 pF of on-chip MIM decoupling.
 
+The loop alone cannot move the pass gate within the first 15 ns of a 5 ns load edge, so a droop boost acts outside it. A 4 pF MIM capacitor couples the output onto a sense node that a thin-oxide detector holds one Vgs under the buffered reference. A fast fall of the output raises the detector current exponentially. Once it exceeds a feed of twice its rest current, the trip node falls and a PMOS mirror with a gain of 40 charges the pass gate from VPUMP with up to about 1 mA for a few nanoseconds. At rest and on a rising output the boost is off, so the loop's gain, phase margin and DC error are those of the loop alone.
+
 The pass device and the mirrors use 5 V devices (g5v0d10v5), because the pass gate sits above the 1.8 V oxide rating. VPUMP comes from the chip's 5 V domain.
 
 ## Block diagram
@@ -16,14 +18,18 @@ The pass device and the mirrors use 5 V devices (g5v0d10v5), because the pass ga
                                            MND/MNO to VSS  <--- PG     C_G, MNS (1:500), PD pull-down
                                            MNX (copy of MND) sinks VOUT
                                            MPA <-- MNS drain: adaptive bias into MNR and MPR
+                                           droop boost:
+ VOUT --CC 4p-- SENSE --MDET (gate VREFB)--MDCAS--MDSW-- TRIP --MTD (diode)
+                  |  4 uA sink in [nahlo_bias]          ^  |
+                                 MFEED 8 uA --MFC 60k --+  +--MBST (40x)--> PG
 ```
 
 | Block | File | Contents |
 |---|---|---|
-| Bias | `cells/nahlo_bias.spice` | Self-cascode NMOS mirror fed by 20 uA: buffer tail (20 uA), MPR sink (2 uA), MNR feed sink (2 uA), output bleed (25 uA), adaptive-bias copy into the MPR sink |
+| Bias | `cells/nahlo_bias.spice` | Self-cascode NMOS mirror fed by 20 uA: buffer tail (20 uA), MPR sink (2 uA), MNR feed sink (2 uA), boost sense sink (4 uA), output bleed (25 uA), adaptive-bias copy into the MPR sink |
 | Reference buffer | `cells/nahlo_refbuf.spice` | Five-transistor OTA in unity gain, long channels, 20 pF on VREFB |
 | Input pair | `cells/nahlo_cgpair.spice` | MNR/MNC and MPR/MPC common-gate pair, PD clamps on VGN and VGP |
-| Mirrors | `cells/nahlo_mirror.spice` | PMOS and NMOS fold mirrors, output sink MNX (a copy of MPC into VOUT), MNR feed, adaptive-bias mirror MPA |
+| Mirrors | `cells/nahlo_mirror.spice` | PMOS and NMOS fold mirrors, output sink MNX (a copy of MPC into VOUT), MNR feed, adaptive-bias mirror MPA, droop boost (CC, detector MDET, feed MFEED, trip diode MTD, boost device MBST, enable EN) |
 | Pass device | `cells/nahlo_pass.spice` | MNP (W/L 4000), sense device MNS, 20 pF gate capacitor C_G, PD pull-down |
 | Core | `cells/nahlo_core.spice` | Input pair, mirrors and pass device (the part to be drawn) |
 | Top | `cells/nahlo.spice` | Core, bias and buffer |

@@ -39,3 +39,7 @@ Each attempt was one `load_step` run at ff_hot, VIN 3.6 V.
 | plus C_G cut to 11 pF (6 units) | whole circuit | 234 mV, settling 215 ns |
 
 A VGN bypass doubled MNC's peak current, but the minimum still came before PG moved. A wider pass device lowers the frozen swing, but its larger Cgs pulls PG down with VOUT. A smaller C_G did not help either, because the minimum comes before PG has moved at all. None of these reaches 200 mV, so the row stays pending. The capacitor from VOUT to MIRP feeds the droop straight into the PMOS fold mirror and raised the phase margin at 50 uA from 56 to 60 degrees, but 10 pF bought only 9 mV. A gate drive that delivers about 100 uA within 10 ns of the edge is a change to the architecture and must be reviewed before it is drawn.
+
+## Fix
+
+The droop boost in `nahlo_mirror` closes the row. It charges PG from VPUMP with up to 0.94 mA, 4 to 5 pC a step, once VOUT falls faster than its trip rate, so PG rises before the minimum (`boost-trip-swing.md` gives its design and its own first failure). With it the droop is 163 mV at ff_hot, 135 mV at tt and 112 mV at ss_cold, and settling is at most 36 ns (schematic, `signoff run signoff/nahlo.toml` at commit 6bdce37).

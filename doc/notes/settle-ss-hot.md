@@ -29,4 +29,4 @@ With twice the gate current VOUT reached 1.806 V at 200 ns, 40 mV sooner than be
 
 ## Fix
 
-None yet. More gate current early in the step is the same change that the droop at ff_hot needs (`droop-ff-hot.md`), and it only pays once VREFB holds still through the step. The crossing stays in `signoff/pending` with its figure.
+The droop boost (`boost-trip-swing.md`) supplies the early gate current. PG now rises by most of its 270 mV within the first 20 ns, so the slow slew is gone and the VREFB bump no longer matters. Settling at ss_hot is 94 ns and the droop 156 mV at its worst crossing (schematic, `make crossings` at commit b83e692).
