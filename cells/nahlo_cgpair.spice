@@ -27,8 +27,4 @@ XMSP VGP PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 
 * power-down, because only the 2 uA feed charges VGN.
 XCHN VGN VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
 XCHP VGP VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
-
-* Estimated wire loads
-CWGN VGN VSS 50f
-CWGP VGP VSS 50f
 .ends nahlo_cgpair

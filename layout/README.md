@@ -55,3 +55,28 @@ The 100 fingers of MNP (20 um each) and MNS stand in one row, with MNS between t
 The block is 97.6 um by 154.5 um. The picture is in `doc/img/nahlo_pass_layout.png`.
 
 ![nahlo_pass](../doc/img/nahlo_pass_layout.png)
+
+## Input pair
+
+`nahlo_cgpair.py` draws the block of `cells/nahlo_cgpair.spice`.
+
+| Port | Metal | Place |
+|---|---|---|
+| VREFB | met3 | left column, outermost |
+| VOUT | met3 | left column, third from the ring |
+| MIRP | met3 | left column, second from the ring |
+| VGN | met3 | left column next to the ring, up to XCHN |
+| VGP | met3 | right column next to the ring, up to XCHP |
+| MIRN | met3 | right column, outermost |
+| PD | met2 | bottom edge, under the clamps |
+| VSS | met1 | left side of the tap ring |
+
+The nfets stand in two rows and the pfets in two rows above them. Each row holds 100 fingers of 20 um in six groups, which read A BB AA BB AA B in groups of 10 fingers, where A is the diode (MNR or MPR) and B the output device (MNC or MPC). The second row of each kind swaps A and B, so that the two devices of a pair share one centroid in both directions. The end groups carry one dummy finger on their outer side, whose gate and both sides are tied to the group's source. Each pfet group sits in its own n-well inside an n-tap ring, tied to its source (VREFB for MPR, VOUT for MPC), and the wells of the two devices are 2.5 um apart.
+
+Four narrow met2 bands cross each row, one for each net of the row. Each strip drops to its own band, and the gate pads of a group are joined on a met1 bar under the gate band. The bands run out to met3 columns beside the rings, and each column takes the bands of its own net from every row. The bands are 1.5 um wide because every strip passes under the other nets' bands, which adds to the load on MIRP and MIRN.
+
+A p-tap bar runs between the two nfet rows, because every n-diffusion must be within 15 um of a substrate tap (LU.2), and another between the nfets and the pfets. The clamps XMSN and XMSP share one two-finger device beside the upper nfet row, with the VSS source in the middle. The hold capacitors XCHN and XCHP are 50 um units above the pfets, their bottom plates tied to the tap ring and their top plates joined on met4 to the VGN and VGP columns.
+
+The block is 179.2 um by 154.4 um. The picture is in `doc/img/nahlo_cgpair_layout.png`.
+
+![nahlo_cgpair](../doc/img/nahlo_cgpair_layout.png)
