@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 # Put the environment's Python first, so that signoff's post scripts use it too
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
-BLOCKS := nahlo_pass
+BLOCKS := nahlo_pass nahlo_cgpair
 
 .PHONY: all deps sizing layout demo unit signoff test crossings plots clean
 
