@@ -2,7 +2,7 @@
 
 CONFIG := signoff/nahlo.toml
 PYTHON ?= python3
-BLOCKS := nahlo_pass
+BLOCKS := nahlo_pass nahlo_mirror
 
 .PHONY: all deps sizing layout demo unit signoff test crossings plots clean
 

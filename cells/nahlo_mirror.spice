@@ -55,8 +55,4 @@ XMENP EN SRCN VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0
 XMENN EN PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overrides MENP within 2 ns
 XMSCL SENSE PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds SENSE at VSS while VOUT falls in power-down
 
-* Estimated wire loads
-CWTR TRIP VSS 10f
-CWMP MIRP VSS 50f
-CWMN MIRN VSS 50f
 .ends nahlo_mirror

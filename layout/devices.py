@@ -203,9 +203,16 @@ def nfet(name, w, l, nf, guard=False, gate="top"):
     return Device(magic_draw(name, "sky130_fd_pr__nfet_g5v0d10v5", _mos_params(w, l, nf, guard, gate)))
 
 
-def pfet(name, w, l, nf, gate="top"):
-    """A pfet_g5v0d10v5 in its own n-well, ringed by an n-tap to tie to a net."""
-    return Device(magic_draw(name, "sky130_fd_pr__pfet_g5v0d10v5", _mos_params(w, l, nf, True, gate)))
+def pfet(name, w, l, nf, gate="top", guard=True):
+    """A pfet_g5v0d10v5 in its own n-well, ringed by an n-tap to tie to a net.
+
+    With guard=False the ring is left out, for devices that share one n-well."""
+    return Device(magic_draw(name, "sky130_fd_pr__pfet_g5v0d10v5", _mos_params(w, l, nf, guard, gate)))
+
+
+def nfet_01v8(name, w, l, nf, guard=False, gate="top"):
+    """A thin-oxide nfet_01v8, which must stay clear of the hvi marker."""
+    return Device(magic_draw(name, "sky130_fd_pr__nfet_01v8", _mos_params(w, l, nf, guard, gate)))
 
 
 def _mos_params(w, l, nf, guard, gate):
