@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 # Put the environment's Python first, so that signoff's post scripts use it too
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
-BLOCKS := nahlo_pass nahlo_cgpair
+BLOCKS := nahlo_pass nahlo_cgpair nahlo_mirror
 
 .PHONY: all deps sizing layout demo unit signoff test crossings plots clean
 
