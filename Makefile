@@ -51,7 +51,7 @@ signoff: sizing layout
 test: unit signoff
 
 # Run each block's shortest bench at the crossings of the ranges, outside CI
-crossings: deps
+crossings: layout
 	bash tools/crossings.sh
 
 # Draw the datasheet plots from the last sign-off run, named by RUN

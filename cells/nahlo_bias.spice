@@ -27,10 +27,10 @@ XMSRCD SRCN SRCN SRCD VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 nf=1 ad=3.48 as=
 XMSNSL SNSX IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=48 l=6 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ 4 unit fingers, matched to the MNR feed leg that sets the trip feed
 XMSNSU SNKS IBIAS SNSX VSS sky130_fd_pr__nfet_g5v0d10v5 w=48 l=1.8 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ 4 unit fingers
 
-* Output bleed, 25 uA
-* With the 29 uA of MNX in the mirror, the pass device carries 105 uA at the 50 uA load.
-XMBLDL BLDX IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=300 l=6 nf=25 ad=44.29 as=44.29 pd=312.8 ps=312.8 $ 25 unit fingers
-XMBLDU BLEED IBIAS BLDX VSS sky130_fd_pr__nfet_g5v0d10v5 w=300 l=1.8 nf=25 ad=44.29 as=44.29 pd=312.8 ps=312.8 $ 25 unit fingers
+* Output bleed, 22 uA
+* With the 29 uA of MNX in the mirror, the pass device carries 104 uA at the 50 uA load.
+XMBLDL BLDX IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=264 l=6 nf=22 ad=41.76 as=41.76 pd=295.0 ps=295.0 $ 22 unit fingers
+XMBLDU BLEED IBIAS BLDX VSS sky130_fd_pr__nfet_g5v0d10v5 w=264 l=1.8 nf=22 ad=41.76 as=41.76 pd=295.0 ps=295.0 $ 22 unit fingers
 
 * Adaptive bias, ADPN copied 1:1 into SNKR
 XMADPL ADPX ADPN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=48 l=6 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ 4 unit fingers, 3.75 uA each at the 15 uA peak

@@ -210,9 +210,9 @@ def pfet(name, w, l, nf, gate="top", guard=True):
     return Device(magic_draw(name, "sky130_fd_pr__pfet_g5v0d10v5", _mos_params(w, l, nf, guard, gate)))
 
 
-def nfet_01v8(name, w, l, nf, guard=False, gate="top"):
-    """A thin-oxide nfet_01v8, which must stay clear of the hvi marker."""
-    return Device(magic_draw(name, "sky130_fd_pr__nfet_01v8", _mos_params(w, l, nf, guard, gate)))
+def nfet_nvt(name, w, l, nf, guard=False, gate="top"):
+    """A native nfet_05v0_nvt, which brings its own hvi and lvtn."""
+    return Device(magic_draw(name, "sky130_fd_pr__nfet_05v0_nvt", _mos_params(w, l, nf, guard, gate)))
 
 
 def _mos_params(w, l, nf, guard, gate):
@@ -313,3 +313,14 @@ def mim_array(top, name, count, columns, x=0.0, y=0.0, w=30, l=30, space=1.0):
     plane = (x, y, x + width, y + rows * pitch_y - space)
     rect(top, "met3", *plane)
     return plane, bus
+
+
+def write_block(top):
+    """Write a block's top cell with its devices to build/gds and print its size."""
+    library = gdstk.Library(top.name)
+    library.add(top, *top.dependencies(True))
+    out = BUILD / "gds" / f"{top.name}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(out))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"{top.name}: {x1 - x0:.1f} x {y1 - y0:.1f} um, written to {out.relative_to(BUILD.parent)}")

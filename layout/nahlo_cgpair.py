@@ -5,8 +5,8 @@ import sys
 import gdstk
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from devices import (BUILD, label, mim_array, nfet, pfet, rect, ring_metal, tap_ring,  # noqa: E402
-                     via_stack, vias, widen_strips)
+from devices import (label, mim_array, nfet, pfet, rect, ring_metal, tap_ring,  # noqa: E402
+                     via_stack, vias, widen_strips, write_block)
 
 # Device sizes
 FINGER_W = 20      # the 1000 um instances of nf=50 give 20 um a finger
@@ -241,14 +241,7 @@ def main():
             rect(top, "met3", x0, low, x1, high)
             label(top, net, "met3", x0, low, x1, low + 1.0)
 
-    # Write the block
-    library = gdstk.Library("nahlo_cgpair")
-    library.add(top, *top.dependencies(True))
-    out = BUILD / "gds" / "nahlo_cgpair.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(out))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"nahlo_cgpair: {x1 - x0:.1f} x {y1 - y0:.1f} um, written to {out.relative_to(BUILD.parent)}")
+    write_block(top)
 
 
 if __name__ == "__main__":

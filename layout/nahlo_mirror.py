@@ -5,8 +5,8 @@ import sys
 import gdstk
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from devices import (BUILD, Device, boxes, cut_positions, label, magic_draw, merged_box,  # noqa: E402
-                     nfet, nfet_01v8, pfet, rect, ring_metal, tap_ring, via_stack, vias, widen_strips)
+from devices import (Device, boxes, cut_positions, label, magic_draw, merged_box,  # noqa: E402
+                     nfet, nfet_nvt, pfet, rect, ring_metal, tap_ring, via_stack, vias, widen_strips, write_block)
 
 # Drawn sizes as finger width, length and finger count in um
 # The schematic's w is the finger width times the fingers of each device.
@@ -18,7 +18,7 @@ SIZES = {
     "MFEED": (20, 4, 4),        # w=80 in fingers of MPB's width
     "MENP": (2, 4, 1),
     "MPA": (20, 4, 6),          # MPA, MPA1 and MPA2, two fingers each
-    "MENN_MSCL": (1, 0.5, 2),   # one finger each on a shared PD gate
+    "MENN_MSCL": (4, 0.5, 2),   # one finger each on a shared PD gate
     "MDSW_MDCAS": (5, 0.5, 2),  # one finger each in series, DETC between
 }
 
@@ -26,8 +26,8 @@ SIZES = {
 BOOST = {
     "MBST": (10, 0.5, 4),       # w=40, same L as MTD
     "MTD": (1, 0.5, 1),
-    "MFC": (0.5, 2, 1),
-    "MDET": (10, 0.5, 5),       # thin oxide, w=50
+    "MFC": (0.7, 2, 1),
+    "MDET": (10, 1, 5),         # native, w=50
     "CC": (45, 45),             # MIM w and l
 }
 
@@ -36,7 +36,7 @@ RING_SIDE = 1.2     # diffusion to the ring's centre line at the sides
 RING_GATE = 2.0     # diffusion to the ring on the gate side
 RING_FAR = 1.9      # diffusion to the ring on the far side
 WELL_GAP = 3.0      # p-tap ring to n-tap ring, centre to centre
-HVI_CLEAR = 2.2     # hvi edge to the thin-oxide detector's ring
+DET_GAP = 2.8       # NMOS ring to the detector's ring, centre to centre
 BAR = 1.0           # height of a gate bar
 STRIP = 0.32        # met1 strip width under via1
 STACK = 0.4         # met1 strip width under a via1 and via2 stack
@@ -130,7 +130,7 @@ def main():
     mbst = pfet("nahlo_mirror_mbst", *BOOST["MBST"], gate="bottom", guard=False)
     mtd = pfet("nahlo_mirror_mtd", *BOOST["MTD"], gate="bottom", guard=False)
     mfc = pfet("nahlo_mirror_mfc", *BOOST["MFC"], gate="bottom", guard=False)
-    mdet = nfet_01v8("nahlo_mirror_mdet", *BOOST["MDET"])
+    mdet = nfet_nvt("nahlo_mirror_mdet", *BOOST["MDET"])
     cap_w, cap_l = BOOST["CC"]
     cc = Device(magic_draw("nahlo_mirror_cc", "sky130_fd_pr__cap_mim_m3_1",
                            {"w": cap_w, "l": cap_l, "nx": 1, "ny": 1}))
@@ -145,9 +145,8 @@ def main():
     n_bottom = min(d.diff[1] for d in placed.values())
     n_ring = (mnx.diff[0] - RING_SIDE, n_bottom - RING_FAR, mdsc.diff[2] + RING_SIDE, RING_GATE)
 
-    # Place the detector beside the NMOS row, clear of the hvi marker
-    n_hvi = (n_ring[0] - 0.6, n_ring[1] - 0.6, n_ring[2] + 0.6, n_ring[3] + 0.6)
-    det_ring_left = n_hvi[2] + HVI_CLEAR
+    # Place the detector in its own ring beside the NMOS row
+    det_ring_left = n_ring[2] + DET_GAP
     mdet = place_left_top(top, mdet, det_ring_left + RING_SIDE, 0.0)
     det_ring = (det_ring_left, mdet.diff[1] - RING_FAR, mdet.diff[2] + RING_SIDE, RING_GATE)
 
@@ -183,7 +182,7 @@ def main():
     ring_metal(top, det_ring)
     tap_ring(top, p_ring, well="n")
     ring_metal(top, p_ring)
-    rect(top, "hvi", *n_hvi)
+    rect(top, "hvi", n_ring[0] - 0.6, min(n_ring[1], det_ring[1]) - 0.6, det_ring[2] + 0.6, n_ring[3] + 0.6)
     rect(top, "hvi", p_ring[0] - 1.1, p_ring[1] - 1.1, p_ring[2] + 1.1, p_ring[3] + 1.1)
     middle = (n_ring[1] + n_ring[3]) / 2
     rect(top, "met1", n_ring[2], middle - 1.0, det_ring[0], middle + 1.0)
@@ -378,14 +377,7 @@ def main():
     rect(top, "met4", vout_x - 1.0, upper[3] - 1.0, vout_x + 1.0, vout_band[3])
     label(top, "VOUT", "met4", vout_x - 1.0, n_ring[1] - 1.0, vout_x + 1.0, n_ring[1])
 
-    # Write the block
-    library = gdstk.Library("nahlo_mirror")
-    library.add(top, *top.dependencies(True))
-    out = BUILD / "gds" / "nahlo_mirror.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(out))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"nahlo_mirror: {x1 - x0:.1f} x {y1 - y0:.1f} um, written to {out.relative_to(BUILD.parent)}")
+    write_block(top)
 
 
 if __name__ == "__main__":

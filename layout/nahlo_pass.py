@@ -5,8 +5,8 @@ import sys
 import gdstk
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from devices import (BUILD, label, mim_array, nfet, rect, ring_metal, tap_ring,  # noqa: E402
-                     via_stack, vias, widen_strips)
+from devices import (label, mim_array, nfet, rect, ring_metal, tap_ring,  # noqa: E402
+                     via_stack, vias, widen_strips, write_block)
 
 GAP = 1.2          # diffusion to diffusion between devices, keeps hvntm 0.83 um apart
 RING_SIDE = 1.2    # diffusion to the ring's centre line at the sides
@@ -99,14 +99,7 @@ def main():
     rect(top, "met3", ring[0] + 0.6, ring[3] - 0.25, ring[2] - 0.6, plane[1])
     label(top, "VSS", "met1", ring[0] - 0.16, middle + 1.0, ring[0] + 0.16, middle + 2.0)
 
-    # Write the block
-    library = gdstk.Library("nahlo_pass")
-    library.add(top, *top.dependencies(True))
-    out = BUILD / "gds" / "nahlo_pass.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(out))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"nahlo_pass: {x1 - x0:.1f} x {y1 - y0:.1f} um, written to {out.relative_to(BUILD.parent)}")
+    write_block(top)
 
 
 if __name__ == "__main__":

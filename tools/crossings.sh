@@ -10,8 +10,8 @@ doc=doc/crossings.md
 
 # Name the source of the run
 commit=$(git rev-parse --short HEAD) || { echo "crossings: no git commit to name" >&2; exit 1; }
-if [ -n "$(git status --porcelain -- cells benches nahlo crossings tools/crossings.sh)" ]; then
-  source="commit $commit with uncommitted changes under cells, benches, nahlo, crossings or tools"
+if [ -n "$(git status --porcelain -- cells benches layout nahlo crossings tools/crossings.sh)" ]; then
+  source="commit $commit with uncommitted changes under cells, benches, layout, nahlo, crossings or tools"
 else
   source="commit $commit"
 fi
@@ -48,7 +48,7 @@ echo "== writing $doc"
   cat <<HEAD
 # Corner crossings
 
-This file is written by \`tools/crossings.sh\`, which ran \`signoff run $config\` on $source. Every figure below comes from the schematic (transistors of the kit with junction areas and estimated wire loads). None comes from an extracted layout or from the model.
+This file is written by \`tools/crossings.sh\`, which ran \`signoff run $config\` on $source. Every figure below comes from the core (\`nahlo_pass\`, \`nahlo_cgpair\` and \`nahlo_mirror\`) extracted from its layout for capacitance, with the bias and the reference buffer from their schematics. None comes from the model. The status column says "on the schematic" for every transistor-level run, extracted or not.
 
 The shortest testbench of each block (\`dc\`, \`refbuf_loop\`, \`loop\`, \`load_step\` and \`function\`) was run once at the crossings of the specified ranges that the CI corners do not reach. The \`offset\`, \`psrr\`, \`dropout\`, \`iq\` and \`load_burst\` testbenches were not run at these corners. Rows that name a VIN range run at VIN 2.3 and 3.6 V at every corner but ff_hot_low_vin, which runs at 2.05 V alone. The corners ss_cold_low_rc and ff_hot_high_rc put the resistors and capacitors of the kit at the opposite extreme to the transistors.
 

@@ -2,7 +2,7 @@
 
 Each drawn block of Nahlo has its own script here, which writes `build/gds/BLOCK.gds` with the top cell `BLOCK`. The transistors and MIM units are drawn by the kit's own generators, the `sky130::..._draw` procedures that Magic loads with the kit's magicrc. The script runs Magic in batch mode once for each device, reads back its GDS from `build/devices/`, and places it with gdstk. The script then does the rest itself: taps, straps, via stacks and port labels, all as straight rectangles. No router is used.
 
-You draw every block with `make layout`, or one block with `python3 layout/nahlo_pass.py` or `python3 layout/nahlo_mirror.py`. Then you check it with `signoff extract signoff/nahlo_pass.toml nahlo_pass`, which runs the LVS match in seconds, and judge it with `signoff run signoff/nahlo_pass.toml`. You draw a picture for the documents with `$PYTHON_EXE layout/png.py nahlo_pass`, which needs KLayout's Python module.
+You draw every block with `make layout`, or one block with `python3 layout/nahlo_pass.py` or `python3 layout/nahlo_mirror.py`. Then you check it with `signoff extract signoff/nahlo_pass.toml nahlo_pass`, which runs the LVS match in seconds, and judge it with `signoff run signoff/nahlo_pass.toml`. You draw a picture for the documents with `/usr/bin/python3 layout/png.py nahlo_pass`, which needs KLayout's Python module (the system Python has it here, the virtual environment does not).
 
 ## The helpers
 
@@ -12,7 +12,7 @@ You draw every block with `make layout`, or one block with `python3 layout/nahlo
 |---|---|---|
 | `nfet(name, w, l, nf, guard=False, gate="top")` | finger width `w`, length `l`, finger count `nf`, a p-tap guard ring, gate contacts on `"top"`, `"bottom"` or `"both"` | `Device` of an nfet_g5v0d10v5 |
 | `pfet(name, w, l, nf, gate="top", guard=True)` | as for `nfet`; `guard=False` leaves out the ring | `Device` of a pfet_g5v0d10v5 in its own n-well, inside an n-tap ring unless `guard=False` |
-| `nfet_01v8(name, w, l, nf, guard=False, gate="top")` | as for `nfet` | `Device` of a thin-oxide nfet_01v8, to be placed outside the hvi marker |
+| `nfet_nvt(name, w, l, nf, guard=False, gate="top")` | as for `nfet` | `Device` of a native nfet_05v0_nvt, which brings its own hvi and lvtn |
 | `Device.place(top, x, y)` | the top cell and the offset of the device's origin | a placed `Device` with `strips`, `gates`, `diff` and `ring` in the top cell's coordinates |
 | `widen_strips(top, device, indices, width=0.32, y0=None, y1=None)` | source and drain strips by index from the left, and how far to stretch them | met1 wide enough for via1 |
 | `ring_metal(top, ring, sides="nsew", width=0.32, gap=0.5)` | a ring's centre box, the sides to strap | mcon and met1 on the li ring, to tie it to its net |
@@ -104,8 +104,8 @@ The block is 179.2 um by 154.4 um. The picture is in `doc/img/nahlo_cgpair_layou
 
 The NMOS row holds MNX, the NMOS fold mirror, MENN with MSCL, and MDSW with MDCAS, all with their gates up and their sources tied to the tap ring below. The fold mirrors are single devices of 22 fingers. Their drains alternate between the two halves in the order ABBAABBAAB, and the end fingers are dummies with their gates tied to the rail. The PMOS devices share one n-well inside an n-tap ring. The first PMOS row holds MPD and MPO above the NMOS mirror, then MBST, MTD and MFC, with their gates down. The second row holds MPA, MPB with MPF, MENP and MFEED, with their gates up. The rail between the rows carries its own n-tap, because the ring alone leaves the middle of the rows more than 15 um from a well tap (LU.3).
 
-TRIP stays on met1 and one met2 riser. The gate bar of MBST also takes MTD's gate and drain, a met1 jumper above MTD reaches MFC's drain, and the riser comes up from MDSW's drain just below. The thin-oxide MDET sits in its own tap ring to the right of the NMOS ring, 2.2 um outside the hvi marker. CC is a single 45 um MIM unit under the NMOS row. Its top plate takes VOUT on met4 and its bottom plate takes SENSE on met3.
+TRIP stays on met1 and one met2 riser. The gate bar of MBST also takes MTD's gate and drain, a met1 jumper above MTD reaches MFC's drain, and the riser comes up from MDSW's drain just below. The native MDET sits in its own tap ring to the right of the NMOS ring, and one hvi rectangle covers both rings. CC is a single 45 um MIM unit under the NMOS row. Its top plate takes VOUT on met4 and its bottom plate takes SENSE on met3.
 
-The block is 66.1 um by 114.4 um. The picture is in `doc/img/nahlo_mirror_layout.png`.
+The block is 68.6 um by 114.4 um. The picture is in `doc/img/nahlo_mirror_layout.png`.
 
 ![nahlo_mirror](../doc/img/nahlo_mirror_layout.png)
