@@ -82,3 +82,88 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - Serious
      - The ``function`` bench asserts PD again after the load steps. Its post script fails, and prints no start-up figure, unless VOUT is under 100 mV and both supply currents under 1 uA at the end of each power-down phase.
      - Bench ``function`` and the three ``powerdown_*`` rows.
+
+Review of the first circuit
+---------------------------
+
+The whole regulator was read as netlists and waveforms of ``load_step`` at ff_hot, VIN 3.6 V, after it first ran at three corners. A trial gate drive was then reviewed by a reviewer who had only the specification and a description of it. Trials ran on scratch copies outside the project, and their figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - At ff_hot, VIN 3.6 V, VOUT reaches its minimum 19 ns after the edge begins and PG has not yet risen. The droop is the frozen-gate swing, 232 mV at ff_hot and 238 mV at ss, 125 C. A resistor in series with C_G made it worse, and bias and sizes alone reached 178 mV only with 99.3 uA of quiescent current.
+     - Serious
+     - The droop boost in ``nahlo_mirror``: XCC couples VOUT onto SENSE, the weak-inversion detector XMDET trips against the feed XMFEED, and XMBST charges PG from VPUMP for about 10 ns. TRIP is drawn short (7.9 fF of extracted wiring).
+     - Rows ``droop``, ``droop_after_release``, ``droop_step_size`` and ``droop_mismatch``, on the extracted core.
+   * - D2
+     - The trial's trip PMOS worked at 0.1 to 0.4 V of Vsd against its reference at 3.5 to 4.5 V. At ss, -40 C, VPUMP 5.5 V a sink-pair offset of 10 to 20 mV turned the boost on at rest, and VOUT settled 17 to 60 mV high.
+     - Serious
+     - Feed and diode no longer compare copies of one current. The feed XMFEED (L 4 um, 8 uA) fills TRIP through the triode device XMFC, and the sink is 4 uA, so the detector must carry twice its rest current before TRIP falls. TRIP rests about 0.3 V under VPUMP.
+     - Rows ``dc_error_mismatch_vpump_high`` and ``boost_off_mismatch`` (the rest Vsg of XMTD over mismatch at ss, -40 C, VPUMP 5.5 V).
+   * - D3
+     - Power-down entry fired the trial's boost, because VREFB falls over about 60 ns while the SENSE clamp draws current through the detector. At tt with a 5 mA load, VIN drew 12 mA at its peak and PG stayed above 1 V for 82 ns.
+     - Minor
+     - The switch XMDSW on EN opens the detector path, and XMENN pulls EN low within 2 ns of PD. With EN tied to VPUMP the same bench draws 280 to 294 pC.
+     - Row ``pd_entry_charge`` (bench ``pd_entry``, 50 uA load, first 200 ns).
+   * - D4
+     - With a minimal PATH the system Python refused ``pip install``, so neither set-up command in the README worked on a fresh machine.
+     - Minor
+     - The Makefile makes a virtual environment under ``build/`` and puts it first on PATH. CI installs ``make`` and ``python3-venv`` with apt.
+     - ``.ci/run`` on a clean clone with an empty HOME and a minimal PATH.
+
+Review of the droop boost
+-------------------------
+
+The boost as first drawn was reviewed by a reviewer who had only the specification and a description of the boost, and who simulated the schematic in a scratch copy (89 ngspice runs). The review came after the first layout of ``nahlo_mirror``, because an earlier review run had been stopped without a report, so the fixes below were drawn afterwards. Figures of failing cases are the reviewer's, and figures of fixes are from scratch runs of the named bench at the named corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - With VPUMP up, PD low and VIN absent, the adaptive bias pushes VREFB to 1.93 to 2.34 V, so the thin-oxide detector's gate and drain sit above its 1.95 V rating. On a 1 us VIN ramp at ff_hot its gate reached 2.36 V, its drain 2.99 V and its source 3.18 V.
+     - Serious
+     - MDET is a native 5 V device (nfet_05v0_nvt, w=50, l=1). With it and the wider MFC of B3, the droop at ff_hot, VIN 3.6 V is 170 mV on the schematic and 174 mV on the extracted core, against 179 mV on the schematic with a g5v0d10v5 detector (``doc/notes/detector-rating.md``).
+     - LVS in ``signoff/nahlo_mirror.toml`` holds the device kind. Rows ``droop`` and ``droop_mismatch`` hold the cost.
+   * - B2
+     - DETD rose to 1.95 to 2.02 V after a 5 mA release, after 100 ns pulses, in bursts and in start-up at 5 mA, because the cascode then carries only leakage.
+     - Minor
+     - As B1. DETD is now on a 5 V device.
+     - As B1.
+   * - B3
+     - The rest drop across MFC is largest at ss, 125 C with VPUMP at 4.5 V, where MTD's source-gate voltage read 498 to 515 mV over 10 samples, against the 500 mV of the row ``boost_off_mismatch``, which ran only at ss, -40 C, VPUMP 5.5 V. The boost then fed 108 nA into PG at rest.
+     - Serious
+     - MFC widened from 0.5 to 0.7 um, which parks TRIP closer to VPUMP (about 5 mV more droop at ff_hot).
+     - Row ``boost_off_mismatch``, now at ss, -40 and 125 C, VPUMP 4.5 and 5.5 V, 30 samples each. Its worst is 392 mV at ss, 125 C, VPUMP 4.5 V on the extracted core.
+   * - B4
+     - Bursts of 50 uA to 5 mA steps at 5 and 10 MHz raise the mean VOUT by 25 to 33 mV at ff_hot, with peaks up to 1.953 V, because each step leaves about 4 pC in PG that only MNO removes.
+     - Minor
+     - None yet. A release-side detector that pulls PG down was suggested and not tried, and narrowing MBST to 30 um left the mean at 1.833 V. The peaks stay within the 200 mV of the overshoot row.
+     - Not covered by a row. Rows ``overshoot`` and ``droop_after_release`` hold the peaks of single steps, and the model's burst row is pending.
+   * - B5
+     - PD asserted during a 5 mA step drove SENSE to -0.32 V at tt and -0.34 V at ff_hot, because the 1 um clamp XMSCL could not hold it against the fall of VOUT through CC.
+     - Minor
+     - XMSCL (and XMENN, drawn on the same gate) widened to 4 um. SENSE then stayed above -0.12 V at ff_hot with PD 20 ns into the step.
+     - Not covered by a row. The bench ``pd_entry`` runs at 50 uA.
+   * - B6
+     - The comment on MBST gave 4 to 5 pC and 0.94 mA a step, but at ss, 125 C the boost gave 7.9 pC at 1.14 mA and at ff, -40 C only 2 pC.
+     - Cosmetic
+     - The comment gives the figures of the native detector over the corners, 0.7 to 1.0 mA and 2 to 6 pC.
+     - None needed.
+   * - B7
+     - A VIN ramp with VPUMP up and PD low lifts VOUT to 2.41 V for a 1 us ramp at ff_hot, with or without the boost.
+     - Minor
+     - Outside the conditions of use. PD must stay high until VIN is valid, as in R9, and the datasheet says so.
+     - No bench covers it, as for R9.

@@ -30,3 +30,5 @@ The resistor MFC trades the droop against the boost current at rest, because it 
 ## Fix
 
 MFC (W/L 0.5/2, about 0.3 V at the 4 uA sink) parks TRIP under VPUMP and keeps the feed's capacitance off TRIP, the detector is a thin-oxide nfet_01v8 whose drain the cascode MDCAS holds near 1.5 V, CC is 4 pF, and the sink is 4 uA against an 8 uA feed. The droop is 163 mV at ff_hot (schematic, `signoff run signoff/nahlo.toml` at commit 6bdce37), and the trip diode sees 212 to 222 mV at rest over 30 mismatch samples at ss_cold with VPUMP at 5.5 V, against the 500 mV of the row `boost_off_mismatch`.
+
+The review of this boost later replaced the thin-oxide detector by a native 5 V device and widened MFC to 0.7 um, which cost about 7 mV of droop at ff_hot (`detector-rating.md`).

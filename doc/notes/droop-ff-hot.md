@@ -42,4 +42,4 @@ A VGN bypass doubled MNC's peak current, but the minimum still came before PG mo
 
 ## Fix
 
-The droop boost in `nahlo_mirror` closes the row. It charges PG from VPUMP with up to 0.94 mA, 4 to 5 pC a step, once VOUT falls faster than its trip rate, so PG rises before the minimum (`boost-trip-swing.md` gives its design and its own first failure). With it the droop is 163 mV at ff_hot, 135 mV at tt and 112 mV at ss_cold, and settling is at most 36 ns (schematic, `signoff run signoff/nahlo.toml` at commit 6bdce37).
+The droop boost in `nahlo_mirror` closes the row. It charges PG from VPUMP with 0.7 to 1.0 mA, 2 to 6 pC a step over the corners, once VOUT falls faster than its trip rate, so PG rises before the minimum (`boost-trip-swing.md` gives its design and its own first failure, `detector-rating.md` the change of detector after its review). On the extracted core the droop is 174 mV at ff_hot, 133 mV at tt and 107 mV at ss_cold, and settling is at most 116 ns (`signoff run signoff/nahlo.toml` on the circuit of commit ef7c3c6).
