@@ -26,6 +26,8 @@ When PD falls, the reference buffer charges its 20 pF on VREFB at its slew rate 
 
 While PD is high, PG, VGN, VGP and VREFB are pulled to VSS and the bias mirror is stopped. No branch from VIN or VPUMP then carries current, and VOUT falls with its load to below 1 mV.
 
+When PD rises, the supplies still give some charge while PG and VGN fall. With a 50 uA load it is 13 pC in the first 200 ns at every corner, against the 10 pC that the load draws in that time. With a 5 mA load it is 174 pC at tt (73 pC from VIN, 101 pC from VPUMP), from a run of the `pd_entry` testbench with its load raised to 5 mA, on the same netlists at tt outside CI.
+
 ## Characteristics
 
 The table gives the worse value of VIN 2.3 V and 3.6 V where a row spans VIN. The corners are tt (VIN 3.3 V, VPUMP 5.0 V, 27 C), ss_cold (ss, VPUMP 4.5 V, -40 C) and ff_hot (ff, VPUMP 5.5 V, 125 C).
@@ -58,7 +60,7 @@ The table gives the worse value of VIN 2.3 V and 3.6 V where a row spans VIN. Th
 | VIN current in power-down | | 0.002 | 0.0002 | 0.54 | at most 1 | uA |
 | VPUMP current in power-down | | 0.05 | 0.05 | 0.27 | at most 1 | uA |
 
-Every row is met at every corner. The charge on PD entry includes the 10 pC that the 50 uA load draws in 200 ns. The runs at the crossings of the ranges outside CI are in `doc/crossings.md`, and the figures of the review of the boost are in `doc/design_review.rst`.
+Every row is met at every corner. The 50 uA load itself draws 10 pC in the 200 ns over which the charge on PD entry is taken. The runs at the crossings of the ranges outside CI are in `doc/crossings.md`, and the figures of the review of the boost are in `doc/design_review.rst`.
 
 ## Curves
 
