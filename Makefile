@@ -34,7 +34,7 @@ layout: deps
 	@for block in $(BLOCKS); do $(PYTHON) layout/$$block.py || exit 1; done
 
 # Run the whole regulator at the typical corner
-demo: deps
+demo: layout
 	signoff sim $(CONFIG) function --corner tt
 	signoff sim $(CONFIG) load_step --corner tt
 

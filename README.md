@@ -79,7 +79,7 @@ The verdict of that run is SIGNOFF OPEN. Every locked row and every row of the p
 
 You need the sign-off command `signoff`, ngspice 45, Magic, netgen and KLayout on the PATH, Python 3 with its `venv` module (the Debian package `python3-venv`), `make`, and the SKY130 kit under `$PDK_ROOT` (`/opt/pdk` when it is not set). The Makefile makes a virtual environment under `build/venv` on first use, installs `requirements.txt` into it and puts it first on the PATH, so the system Python is never changed. `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
-Run the whole regulator at the typical corner (the `function` and `load_step` benches, with their figures printed):
+Run the whole regulator at the typical corner on the extracted core (the layouts, then the `function` and `load_step` benches, with their figures printed). It takes about 8 minutes on 8 cores:
 
 ```
 make demo
@@ -91,7 +91,7 @@ Run the tests (unit tests of the scripts, the device sweep and sizing, the block
 make test
 ```
 
-`.ci/run` installs `make` and `python3-venv` with apt and calls `make test`. It passes with an empty HOME and the PATH `/usr/local/bin:/usr/bin:/bin`. `make sizing` alone sweeps the devices into `build/gmid/` and prints each device's width and the loop budget. After a sign-off run, `make plots RUN="..."` redraws the datasheet curves under `doc/img/` from its waveforms, printing the run's name under each, and `make crossings` runs the shortest benches at the crossings of the ranges and rewrites `doc/crossings.md`; neither is part of CI.
+`make test` takes about 20 minutes on 8 cores, most of it in the extracted core's simulations. `.ci/run` installs `make` and `python3-venv` with apt and calls `make test`. It passes with an empty HOME and the PATH `/usr/local/bin:/usr/bin:/bin`. `make sizing` alone sweeps the devices into `build/gmid/` and prints each device's width and the loop budget. After a sign-off run, `make plots RUN="..."` redraws the datasheet curves under `doc/img/` from its waveforms, printing the run's name under each, and `make crossings` runs the shortest benches at the crossings of the ranges and rewrites `doc/crossings.md`; neither is part of CI.
 
 ## Benches
 
