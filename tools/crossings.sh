@@ -10,8 +10,8 @@ doc=doc/crossings.md
 
 # Name the source of the run
 commit=$(git rev-parse --short HEAD) || { echo "crossings: no git commit to name" >&2; exit 1; }
-if [ -n "$(git status --porcelain -- cells benches layout nahlo crossings tools/crossings.sh)" ]; then
-  source="commit $commit with uncommitted changes under cells, benches, layout, nahlo, crossings or tools"
+if [ -n "$(git status --porcelain -- cells benches layout nahlo crossings signoff/nahlo.cells.toml tools/crossings.sh)" ]; then
+  source="commit $commit with uncommitted changes under cells, benches, layout, nahlo, crossings, tools or signoff/nahlo.cells.toml"
 else
   source="commit $commit"
 fi

@@ -119,7 +119,7 @@ The `offset` bench also prints the rest source-gate voltage of the trip diode MT
 
 ## Layout
 
-The core's three leaf blocks, `nahlo_pass`, `nahlo_cgpair` and `nahlo_mirror`, are drawn by the scripts under `layout/` (`make layout` writes `build/gds/`). The scripts place devices that the kit's Magic procedures drew and do the placement and straight wiring themselves. `layout/README.md` describes them. Each block has its own configuration, `signoff/BLOCK.toml`, in which `signoff run` checks DRC in Magic and in the kit's KLayout deck, matches LVS in netgen and judges one row on the extracted block. The main configuration lists the three blocks with their layout, so every row of `signoff/nahlo.toml` runs on the core extracted for capacitance.
+The core's three leaf blocks, `nahlo_pass`, `nahlo_cgpair` and `nahlo_mirror`, are drawn by the scripts under `layout/` (`make layout` writes `build/gds/`). The scripts place devices that the kit's Magic procedures drew and do the placement and straight wiring themselves. `layout/README.md` describes them. Each block has its own configuration, `signoff/BLOCK.toml`, in which `signoff run` checks DRC in Magic and in the kit's KLayout deck, matches LVS in netgen and judges one row on the extracted block. `signoff/nahlo.cells.toml` lists the cells and gives the three blocks their layout. Both the main configuration and the crossings include it, so every row of `signoff/nahlo.toml` and of `crossings/nahlo_crossings.toml` runs on the core extracted for capacitance.
 
 | Block | Size | Own row | Drawing |
 |---|---|---|---|
