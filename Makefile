@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 BLOCKS := nahlo_pass nahlo_cgpair nahlo_mirror
 
-.PHONY: all deps sizing layout demo unit signoff test crossings plots clean
+.PHONY: all deps sizing layout demo model unit signoff test crossings plots clean
 
 all: sizing
 
@@ -38,6 +38,10 @@ demo: layout
 	signoff sim $(CONFIG) function --corner tt
 	signoff sim $(CONFIG) load_step --corner tt
 
+# Run the model bench at one corner, tt unless CORNER is given
+model: layout
+	signoff sim $(CONFIG) model --corner $(or $(CORNER),tt)
+
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
@@ -54,10 +58,12 @@ test: unit signoff
 crossings: layout
 	bash tools/crossings.sh
 
-# Draw the datasheet plots from the last sign-off run, named by RUN
+# Draw the datasheet plots from the last sign-off run, named by RUN, or only those listed in PLOTS
+# The layout picture needs the system Python, as the environment has no klayout module
 plots: deps
 	@test -n "$(RUN)" || { echo "plots: set RUN to the run that made build/signoff/nahlo" >&2; exit 1; }
-	$(PYTHON) -m nahlo.plots --run "$(RUN)"
+	/usr/bin/python3 layout/png.py $(BLOCKS) --out doc/img/nahlo_core_layout.png
+	$(PYTHON) -m nahlo.plots --run "$(RUN)" $(PLOTS)
 
 clean:
 	rm -rf build

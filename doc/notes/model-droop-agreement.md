@@ -1,0 +1,33 @@
+# Model droop against the transistors
+
+The first working model drooped 92.9 mV against 133.2 mV for the transistors at tt, VIN 3.3 V, an error of -30% against the specification's 20%. Every figure here comes from `python3 -m nahlo.model` on the extracted core (bias and buffer as schematics), run by hand in a scratch folder or by `signoff sim` on the `model` bench. The burst columns compare the model with a transistor run of the first 4 us of the same burst at tt, made by hand outside the bench.
+
+| Attempt | Change | Droop error tt | ss_cold | ff_hot | Burst at tt, model against transistors |
+|---|---|---|---|---|---|
+| 1 | Drive table with the adaptive bias free, one boost lag | -30.2% | not run | not run | not run |
+| 2 | Adaptive bias held at rest in the drive bench | -15.5% | -16.4% | -11.5% | not run |
+| 3 | Second equal lag on the boost | -2.6% | -4.4% | +3.0% | droop 115 against 126 mV, highest VOUT +140 against +77 mV |
+| 4 | Drive tables at two adaptive levels, a mirror pole for each side | -2.4% | not run | not run | droop 115 against 126 mV, highest VOUT +135 against +77 mV |
+| 5 | Trip node as a charge, in place of the two lags | -0.6% | -4.0% | -1.0% | droop 121 against 126 mV, highest VOUT +77 against +77 mV |
+
+## Drive table overstated by the adaptive bias
+
+Cause: the drive bench held PG and swept VOUT with the sense device's current free to follow the pass current. Lowering VOUT by 100 mV raises the pass current to 1.1 mA, and MPA then adds 2.2 uA to the 2 uA replica bias, which doubles the current that MNC delivers to PG. The AC response of the drive showed the same thing as a pole-zero pair below 3 MHz, where the gain falls to half. The adaptive bias settles over a few hundred nanoseconds, so it does not act within the 10 ns of a droop.
+
+Fix: the drive bench takes the sense device's drain from a source at its rest voltage and feeds MPA its rest current from a current source, so the table gives the drive of a fast step. A second sweep with MPA fed the current of a 5 mA load gives a second table, and the model moves between the two as its own adaptive current, the pass current over the sense ratio through the measured pole (0.4 MHz at tt), follows the load.
+
+## Boost acting early, then too long
+
+Cause: the model's boost first followed its static table through one lag at the pole measured just past the trip point (67 MHz at tt). In the schematic the trip node first has to leave the level where MFC parks it, about 0.23 V under VPUMP, before MBST conducts. A SENSE step of 60 mV in the block bench gave half the boost current after 7.4 ns, one of 40 mV after 19.7 ns and one of 90 mV after 3.5 ns, so the delay is a charge of about 110 to 160 fC on the trip node rather than a pole. The same steps fall back to half in 1.3 ns, because MTD discharges the node as soon as the detector lets go.
+
+A second equal lag (attempt 3) gave the delay and a good droop, but it also stretched the end of the boost, so PG took about 180 mV more than in the schematic after the droop and VOUT rose 120 mV above its rest value at tt. In a burst this showed as a VOUT riding 10 to 30 mV high.
+
+Fix: the trip node is a state of the model, charged by the detector current against a feed that saturates at the trip current and against MTD, whose current MBST copies into PG. The trip current and the MBST ratio come from the static SENSE sweep. The node's charge and MTD's swing are fitted to the boost pole just past the trip point and to the half time of the SENSE step. The turn-off then follows from MTD's own current, with no parameter of its own.
+
+## Operating point of the first model
+
+The model's operating point did not converge, with a singular matrix at VOUT, because the tables held their end values, so at the first iteration (VOUT at 0 V) nothing in the model had a conductance at VOUT. The tables now continue past their ends in a straight line.
+
+## Choice of the model fault
+
+The first candidate for the fault that moves a model figure drew the sense sink with one unit finger instead of four. At ff_hot it raised the transistors' droop to 208.8 mV, but the model's burst droop only to 190.5 mV, under the 200 mV limit, so it was not planted. The planted fault takes the sink's gates from PD (`tests/faults/sense_sink_gate_on_pd.patch`). By hand at ff_hot it gave a transistor droop of 231.5 mV, a model droop of 221.1 mV and a burst droop of 207.0 mV, and the model bench reported that the boost no longer trips within its SENSE sweep.
