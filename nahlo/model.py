@@ -16,11 +16,12 @@ ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "model" / "decks"
 SOURCE = ROOT / "model" / "nahlo_ldo.va"
 POINTS = 17
-DRIVE_GRID = (-0.2, 0.025)
-SENSE_GRID = (-0.22, 0.015)
+DRIVE_GRID = (-0.3, 0.0375)
+SENSE_GRID = (-0.3, 0.02)
 BURST_SEED = 0x5EED
 STEP_AT = 20e-9
 TRIP_LEVEL = 10e-6
+TRIP_REACH = 0.2
 ON_PAST_TRIP = 0.015
 STEP_PAST_TRIP = 0.035
 BOLTZMANN_OVER_Q = 8.617333e-5
@@ -93,6 +94,12 @@ def run_deck(folder, name, text, echoes=()):
 
 
 # Extraction
+
+def table_scale(x, y, step):
+    """Interpolation scale of a table, its slope at zero times half a grid step, 1 uA at least."""
+    slope = float(np.interp(0.0, x, np.gradient(np.asarray(y, dtype=float), np.asarray(x, dtype=float))))
+    return max(abs(slope) * step / 2, 1e-6)
+
 
 def on_grid(x, y, first, step, points=POINTS):
     """Sample a measured curve at a uniform grid, which must lie inside the data."""
@@ -304,11 +311,12 @@ def capacitance(freq, current, at):
     return float(susceptance / (2 * math.pi * at))
 
 
-def adaptive_at(load, rest):
-    """Sense-device current at a load, scaled from the rest point at 50 uA."""
+def check_rest(rest):
+    """Fail on a rest point whose pass or sense-device currents cannot be right."""
     if rest["ipass_rest"] <= 50e-6 or rest["iadp_rest"] <= 0:
         raise ModelError("the rest point carries no pass or sense-device current")
-    return rest["iadp_rest"] * (load + rest["ipass_rest"] - 50e-6) / rest["ipass_rest"]
+    if rest["iadp_5m"] <= rest["iadp_rest"] or rest["ipass_5m"] <= 5e-3:
+        raise ModelError("the pass or sense-device current does not grow from 50 uA to 5 mA")
 
 
 def boost_sweep(folder, rest):
@@ -326,8 +334,16 @@ def boost_points(trip):
     return {"on_drop": -(trip + ON_PAST_TRIP), "step_drop": -(trip + STEP_PAST_TRIP)}
 
 
-def boost_trips(boost):
-    return float(np.max(boost)) >= TRIP_LEVEL
+def find_trip(drop, boost):
+    """Trip point of the SENSE sweep, or None where the boost cannot fire within a droop.
+
+    SENSE falls at most as far as VOUT, so a boost that needs more than the 200 mV of the droop
+    limit never acts within it, and the model then has none.
+    """
+    if float(np.max(boost)) < TRIP_LEVEL:
+        return None
+    trip = trip_point(drop, boost, TRIP_LEVEL)
+    return trip if trip <= TRIP_REACH else None
 
 
 def trip_node(folder, rest, drop, detect, trip, i_trip):
@@ -344,10 +360,32 @@ def trip_node(folder, rest, drop, detect, trip, i_trip):
     return fit_trip(i_trip, pole, detect_on, time, step_detect, half, start, stop)
 
 
-def extract(folder, rest, vdd, temp):
+def fit_highpass(freq, response):
+    """Fit k (j f/fh) / (1 + j f/fh) to a response; return k and fh, fh by a search as in fit_pole."""
+    freq = np.asarray(freq, dtype=float)
+    response = np.asarray(response)
+
+    def solve(corner):
+        shape = (1j * freq / corner) / (1 + 1j * freq / corner)
+        gain = float(np.real(np.vdot(shape, response) / np.vdot(shape, shape)))
+        return np.linalg.norm(gain * shape - response), gain
+
+    logs = np.linspace(math.log10(freq[0]), math.log10(freq[-1]), 161)
+    best = logs[int(np.argmin([solve(10 ** value)[0] for value in logs]))]
+    for span in (0.03, 0.003, 0.0003):
+        logs = np.linspace(best - span, best + span, 21)
+        best = logs[int(np.argmin([solve(10 ** value)[0] for value in logs]))]
+    error, gain = solve(10 ** best)
+    if not 0 < gain < 1 or error > 0.3 * np.linalg.norm(response):
+        raise ModelError(f"the gate hold does not fit a high-pass (gain {gain:.3g})")
+    return gain, float(10 ** best)
+
+
+def extract(folder, rest, vdd, temp, vpump):
     """Read the characterisation data in a run folder and return the model's parameters."""
     ut = BOLTZMANN_OVER_Q * (temp + 273.15)
-    params = {"vout_rest": rest["vout_rest"], "pg_rest": rest["pg_rest"]}
+    check_rest(rest)
+    params = {"vout_rest": rest["vout_rest"], "pg_rest": rest["pg_rest"], "vpump": vpump}
 
     # Fit the pass device with its drain loss taken out
     high = read_wrdata(folder / "pass_high.txt", "v-sweep")
@@ -375,12 +413,14 @@ def extract(folder, rest, vdd, temp):
     c_total = capacitance(held.get("frequency"), held.get("i(vpg)", "complex"), 1e6)
     c_pass = capacitance(moving.get("frequency"), moving.get("i(vpg)", "complex"), 1e6)
     params["c_gs"] = c_total - c_pass
+    table = read_wrdata(folder / "pass_ac_drain.txt", "frequency")
+    params["c_gd"] = -capacitance(table.get("frequency"), table.get("i(vpg)", "complex"), 1e6)
 
-    # Take the whole PG capacitance with every block on it, less the pass device's Cgs
+    # Take the whole PG capacitance with every block on it, less the pass device's Cgs and Cgd
     table = read_wrdata(folder / "pg_ac.txt", "frequency")
     params["c_pg"] = capacitance(table.get("frequency"), table.get("i(vpg)", "complex"), 1e6) \
-        - params["c_gs"]
-    if params["c_pg"] < c_pass:
+        - params["c_gs"] - params["c_gd"]
+    if params["c_gd"] <= 0 or params["c_pg"] < c_pass - params["c_gd"]:
         raise ModelError(f"PG carries {params['c_pg']:.3g} F with every block, less than the "
                          f"{c_pass:.3g} F of the pass block alone")
 
@@ -392,9 +432,10 @@ def extract(folder, rest, vdd, temp):
     for prefix, values in (("gd", drive), ("ox", into_vout)):
         for k, value in enumerate(on_grid(error, values, *DRIVE_GRID)):
             params[f"{prefix}{k}"] = value
+        params[f"{prefix}_scale"] = table_scale(error, values, DRIVE_GRID[1])
     params["dv_first"], params["dv_step"] = DRIVE_GRID
 
-    # Tabulate both again with the adaptive bias of a 5 mA load
+    # Tabulate both again with the adaptive bias and the PG of a 5 mA load
     table = read_wrdata(folder / "drive_dc_high.txt", "v-sweep")
     if not np.allclose(table.get("v-sweep") - rest["vout_rest"], error):
         raise ModelError("the second drive sweep does not share the points of the first")
@@ -403,29 +444,31 @@ def extract(folder, rest, vdd, temp):
     for prefix, values in high.items():
         for k, value in enumerate(on_grid(error, values, *DRIVE_GRID)):
             params[f"{prefix}{k}"] = value
-    params["iadp_rest"] = rest["iadp_rest"]
-    params["iadp_high"] = adaptive_at(5e-3, rest)
-    params["sense_ratio"] = rest["ipass_rest"] / rest["iadp_rest"]
+        params[f"{prefix}_scale"] = table_scale(error, values, DRIVE_GRID[1])
+    params["ipass_rest"], params["ipass_high"] = rest["ipass_rest"], rest["ipass_5m"]
+    params["pg_high"] = rest["pg_5m"]
     if float(np.interp(-0.03, error, high["ga"])) <= float(np.interp(-0.03, error, drive)):
         raise ModelError("the drive does not grow with the adaptive bias")
-    table = read_wrdata(folder / "adapt_ac.txt", "frequency")
-    params["f_adapt"] = pole_at_lag(table.get("frequency"), table.get("i(vpg)", "complex"))
+    for name, file in (("f_adapt", "adapt_ac.txt"), ("f_adapt_high", "adapt_ac_loaded.txt")):
+        table = read_wrdata(folder / file, "frequency")
+        params[name] = pole_at_lag(table.get("frequency"), table.get("i(vpg)", "complex"))
 
     # Tabulate the detector against the SENSE drop and fit the boost line
     drop, detect, boost = boost_sweep(folder, rest)
     for k, value in enumerate(on_grid(drop, detect, *SENSE_GRID)):
         params[f"dt{k}"] = value
+    params["dt_scale"] = table_scale(drop, detect, SENSE_GRID[1])
     params["ds_first"], params["ds_step"] = SENSE_GRID
-    if not boost_trips(boost):
-        progress(f"the boost stays under {TRIP_LEVEL * 1e6:.3g} uA over the whole SENSE sweep, "
-                 "so the model has none")
+    if float(boost[np.argmax(drop)]) < -TRIP_LEVEL:
+        raise ModelError("the boost carries current at rest, as raising SENSE lowers it")
+    trip = find_trip(drop, boost)
+    if trip is None:
+        progress(f"the boost does not reach {TRIP_LEVEL * 1e6:.3g} uA within {TRIP_REACH * 1e3:.0f} mV "
+                 "of SENSE drop, so the model has none")
         params.update({"boost_ratio": 0.0, "i_trip": 1.0, "q_trip": 1e-13, "x_swing": 0.1})
-        trip = None
     else:
-        trip = trip_point(drop, boost)
         params["boost_ratio"], params["i_trip"] = boost_line(detect, boost)
         params["q_trip"], params["x_swing"] = trip_node(folder, rest, drop, detect, trip, params["i_trip"])
-
 
     # Take the PG output resistance from a 40 mV step of the held gate
     table = read_wrdata(folder / "pg_dc.txt", "v-sweep")
@@ -435,18 +478,24 @@ def extract(folder, rest, vdd, temp):
         raise ModelError("the drive into PG does not fall as PG rises")
     params["r_pg"] = -1 / slope
 
-    # Take the mirror pole at rest and 100 mV either side; each side's current raises its own
+    # Take the mirror pole at rest at both adaptive levels, and 100 and 200 mV either side
     poles = {}
-    for name in ("rest", "low", "high"):
+    for name in ("rest", "loaded", "fall1", "fall2", "rise1", "rise2"):
         table = read_wrdata(folder / f"drive_ac_{name}.txt", "frequency")
-        poles[name] = fit_pole(table.get("frequency"), table.get("i(vpg)", "complex"))[0]
-    params["f_mirror"] = poles["rest"]
-    for side, name, shift in (("fall", "low", -0.1), ("rise", "high", 0.1)):
-        current = abs(float(np.interp(shift, error, drive)))
-        if poles[name] <= poles["rest"] or current == 0:
+        above = table.get("frequency") >= 1e5
+        poles[name] = fit_pole(table.get("frequency")[above], table.get("i(vpg)", "complex")[above])[0]
+    params["f_mirror"], params["f_mirror_high"] = poles["rest"], poles["loaded"]
+    for side, sign in (("fall", -1), ("rise", 1)):
+        for step in (1, 2):
+            current = abs(float(np.interp(sign * 0.1 * step, error, drive)))
+            params[f"i_{side}{step}"], params[f"f_{side}{step}"] = current, poles[f"{side}{step}"]
+        if not 0 < params[f"i_{side}1"] < params[f"i_{side}2"] or params[f"f_{side}1"] <= poles["rest"]:
             raise ModelError(f"the mirror pole does not rise with the drive current on a {side}")
-        params[f"i_knee_{side}"] = current / (poles[name] / poles["rest"] - 1)
 
+    # Fit the share of VOUT that reaches the gates VGN and VGP through their hold capacitors
+    table = read_wrdata(folder / "drive_ac_rest.txt", "frequency")
+    gates = (table.get("v(vgn)", "complex") + table.get("v(vgp)", "complex")) / 2
+    params["k_hold"], params["f_hold"] = fit_highpass(table.get("frequency"), gates)
 
     # Take the output and SENSE capacitances at 100 MHz, where the conductances are small
     table = read_wrdata(folder / "drive_ac_rest.txt", "frequency")
@@ -533,18 +582,21 @@ def main():
 
         # Characterise the blocks at this corner
         rest = run_deck(folder, "rest", compose(DECKS / "rest.sp", values, header, netlist),
-                        ("vout_rest", "pg_rest", "sense_rest", "adp_rest", "iadp_rest", "ipass_rest"))
+                        ("vout_rest", "pg_rest", "sense_rest", "adp_rest", "iadp_rest", "ipass_rest",
+                         "iadp_5m", "ipass_5m", "pg_5m"))
+        check_rest(rest)
         values.update(rest)
-        values["iadp_high"] = adaptive_at(5e-3, rest)
+        values["iadp_high"] = rest["iadp_5m"]
         run_deck(folder, "drive", compose(DECKS / "drive.sp", values, header, netlist))
         run_deck(folder, "pass", compose(DECKS / "pass.sp", values, header, netlist))
         drop, _, boost = boost_sweep(folder, rest)
-        if boost_trips(boost):
-            points = boost_points(trip_point(drop, boost))
+        trip = find_trip(drop, boost)
+        if trip is not None:
+            points = boost_points(trip)
             boost_values = {**values, "sense_on": rest["sense_rest"] + points["on_drop"],
                             "step_drop": points["step_drop"], "step_at": STEP_AT}
             run_deck(folder, "boost", compose(DECKS / "boost.sp", boost_values, header, netlist))
-        params, trip = extract(folder, rest, vdd, temp)
+        params, trip = extract(folder, rest, vdd, temp, vpump)
         (folder / "nahlo_ldo.mod").write_text(model_card(params))
 
         # Compile the model

@@ -39,7 +39,22 @@ def test_load_levels_edges_and_clock():
     holds = np.nonzero((np.diff(current) == 0) & (current[:-1] > burst.LOW))[0]
     periods = np.diff(time)[holds] + 5e-9
     assert periods.min() >= 10e-9 - 1e-15 and periods.max() <= 20e-9 + 1e-15
-    assert np.percentile(current[holds], 10) < 1e-3 and np.percentile(current[holds], 90) > 4e-3
+    assert np.percentile(current[holds], 10) < 1e-3 and current[holds].max() > 4.5e-3
+
+    # The first burst runs at full activity, so every cycle draws half of 5 mA or more
+    first_gap = np.nonzero((time > 5e-6) & (current == burst.LOW))[0][0]
+    assert current[2:first_gap].min() >= 2.5e-3 - 1e-12
+
+
+def test_warm_up_skips_the_zeros_of_a_sparse_seed():
+    cold = burst.Prbs31(0x5EED)
+    warm = burst.Prbs31(0x5EED, warm_up=256)
+    assert cold.integer(13) == 0
+    assert warm.integer(13) != 0
+    skipped = burst.Prbs31(0x5EED)
+    for _ in range(256):
+        skipped.bit()
+    assert skipped.integer(31) == burst.Prbs31(0x5EED, warm_up=256).integer(31)
 
 
 def test_seed_sets_the_record():

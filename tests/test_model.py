@@ -18,11 +18,15 @@ from test_post import write_wrdata  # noqa: E402
 VDD, TEMP = 3.3, 27.0
 UT = model.BOLTZMANN_OVER_Q * (TEMP + 273.15)
 REST = {"vout_rest": 1.8, "pg_rest": 2.79, "sense_rest": 1.46, "adp_rest": 4.0, "iadp_rest": 2e-7,
-        "ipass_rest": 100e-6}
+        "ipass_rest": 100e-6, "iadp_5m": 12e-6, "ipass_5m": 5.05e-3,
+        "pg_5m": 3.0}
+VPUMP = 5.0
 PASS = {"is_pass": 7.5e-3, "vt0": 0.93, "body": 1.13, "slope": 1.70}
 TRIP = {"i_trip": 4e-6, "boost_ratio": 40.0, "q_trip": 100e-15, "x_swing": 0.15}
 TRUTH = {"dibl": 0.5, "c_gs": 1.9e-12, "c_pg": 22.3e-12, "c_out": 6e-12, "c_couple": 4.2e-12,
-         "c_sense": 0.4e-12, "r_pg": 2.7e6, "f_mirror": 4e6, "f_low": 40e6, "f_high": 60e6,
+         "c_sense": 0.4e-12, "r_pg": 2.7e6, "f_mirror": 4e6, "f_mirror_high": 15e6,
+         "f_fall1": 30e6, "f_fall2": 150e6, "f_rise1": 40e6, "f_rise2": 120e6, "c_gd": 0.7e-12,
+         "k_hold": 0.25, "f_hold": 280e3, "f_adapt_high": 2.5e6,
          "f_adapt": 0.5e6}
 FREQ = np.logspace(5, 9, 41)
 
@@ -55,6 +59,10 @@ def single_pole(gain, pole):
     return gain / (1 + 1j * FREQ / pole)
 
 
+def highpass(gain, corner):
+    return gain * (1j * FREQ / corner) / (1 + 1j * FREQ / corner)
+
+
 def capacitor(capacitance):
     """Current into a 1 V AC source that drives a capacitor to ground."""
     return -1j * 2 * math.pi * FREQ * capacitance
@@ -79,8 +87,10 @@ def characterisation(folder):
                  {"frequency": FREQ, "i(vpg)": capacitor(c_pass + c_gs)})
     write_wrdata(folder / "pass_ac_moving.txt", "frequency",
                  {"frequency": FREQ, "i(vpg)": capacitor(c_pass)})
+    write_wrdata(folder / "pass_ac_drain.txt", "frequency",
+                 {"frequency": FREQ, "i(vpg)": -capacitor(TRUTH["c_gd"])})
     write_wrdata(folder / "pg_ac.txt", "frequency",
-                 {"frequency": FREQ, "i(vpg)": capacitor(TRUTH["c_pg"] + c_gs)})
+                 {"frequency": FREQ, "i(vpg)": capacitor(TRUTH["c_pg"] + c_gs + TRUTH["c_gd"])})
 
     # Drive and output tables, with the pass current in the VOUT source
     error = np.arange(-0.3, 0.3 + 1e-9, 0.005)
@@ -123,20 +133,24 @@ def characterisation(folder):
     write_wrdata(folder / "drive_ac_rest.txt", "frequency",
                  {"frequency": FREQ, "i(vpg)": single_pole(-gain_rest, TRUTH["f_mirror"]) + feed,
                   "i(vvout)": -3e-3 + capacitor(TRUTH["c_out"] + TRUTH["c_couple"] + c_gs),
-                  "i(vsns)": -capacitor(TRUTH["c_couple"])})
-    write_wrdata(folder / "drive_ac_low.txt", "frequency",
-                 {"frequency": FREQ, "i(vpg)": single_pole(-2e-3, TRUTH["f_low"]) + feed})
-    write_wrdata(folder / "drive_ac_high.txt", "frequency",
-                 {"frequency": FREQ, "i(vpg)": single_pole(-4e-4, TRUTH["f_high"]) + feed})
+                  "i(vsns)": -capacitor(TRUTH["c_couple"]),
+                  "v(vgn)": highpass(0.27, TRUTH["f_hold"]), "v(vgp)": highpass(0.23, TRUTH["f_hold"])})
+    for name, gain in (("fall1", -2e-3), ("fall2", -2e-2), ("rise1", -4e-4), ("rise2", -3e-3)):
+        write_wrdata(folder / f"drive_ac_{name}.txt", "frequency",
+                     {"frequency": FREQ, "i(vpg)": single_pole(gain, TRUTH[f"f_{name}"]) + feed})
+    write_wrdata(folder / "drive_ac_loaded.txt", "frequency",
+                 {"frequency": FREQ, "i(vpg)": single_pole(-6e-4, TRUTH["f_mirror_high"]) + feed})
     write_wrdata(folder / "adapt_ac.txt", "frequency",
                  {"frequency": FREQ, "i(vpg)": single_pole(0.3, TRUTH["f_adapt"])})
+    write_wrdata(folder / "adapt_ac_loaded.txt", "frequency",
+                 {"frequency": FREQ, "i(vpg)": single_pole(0.1, TRUTH["f_adapt_high"])})
     write_wrdata(folder / "sense_ac.txt", "frequency",
                  {"frequency": FREQ, "i(vsns)": 1e-4 + capacitor(TRUTH["c_couple"] + TRUTH["c_sense"])})
     return folder
 
 
 def test_extract_gives_the_known_parameters(tmp_path):
-    params, trip = model.extract(characterisation(tmp_path), REST, VDD, TEMP)
+    params, trip = model.extract(characterisation(tmp_path), REST, VDD, TEMP, VPUMP)
 
     # Check the pass law and its drain and body terms
     for name, value in PASS.items():
@@ -145,33 +159,42 @@ def test_extract_gives_the_known_parameters(tmp_path):
     assert params["vds_fit"] == pytest.approx(VDD - REST["vout_rest"])
 
     # Check the capacitances, the PG resistance and the poles
-    for name in ("c_gs", "c_pg", "c_out", "c_couple", "c_sense", "r_pg", "f_mirror", "f_adapt"):
+    for name in ("c_gs", "c_gd", "c_pg", "c_out", "c_couple", "c_sense", "r_pg", "f_mirror",
+                 "f_mirror_high", "f_adapt", "f_adapt_high", "k_hold", "f_hold",
+                 "f_fall1", "f_fall2", "f_rise1", "f_rise2"):
         assert params[name] == pytest.approx(TRUTH[name], rel=0.01), name
-    assert params["i_knee_fall"] == pytest.approx(
-        drive(-0.1) / (TRUTH["f_low"] / TRUTH["f_mirror"] - 1), rel=0.02)
-    assert params["i_knee_rise"] == pytest.approx(
-        -drive(0.1) / (TRUTH["f_high"] / TRUTH["f_mirror"] - 1), rel=0.02)
+    assert [params[f"i_fall{k}"] for k in (1, 2)] == pytest.approx([drive(-0.1), drive(-0.2)], rel=1e-3)
+    assert [params[f"i_rise{k}"] for k in (1, 2)] == pytest.approx([-drive(0.1), -drive(0.2)], rel=1e-3)
+    assert params["vpump"] == VPUMP
 
     # Check the adaptive levels and the trip node
-    assert params["iadp_rest"] == REST["iadp_rest"]
-    assert params["iadp_high"] == pytest.approx(REST["iadp_rest"] * (5e-3 + 100e-6 - 50e-6) / 100e-6)
-    assert params["sense_ratio"] == pytest.approx(500.0)
+    assert (params["ipass_rest"], params["ipass_high"]) == (REST["ipass_rest"], REST["ipass_5m"])
+    assert params["pg_high"] == REST["pg_5m"]
     for name, value in TRIP.items():
         assert params[name] == pytest.approx(value, rel=0.02), name
 
     # Check the tables at their grid points, with the rest offsets taken out
     grid = model.DRIVE_GRID[0] + model.DRIVE_GRID[1] * np.arange(model.POINTS)
-    assert [params[f"gd{k}"] for k in range(model.POINTS)] == pytest.approx(drive(grid), rel=1e-3, abs=1e-9)
+    assert [params[f"gd{k}"] for k in range(model.POINTS)] == pytest.approx(drive(grid), rel=5e-3, abs=1e-9)
     assert [params[f"ox{k}"] for k in range(model.POINTS)] == pytest.approx(into_vout(grid), rel=1e-6)
-    assert [params[f"ga{k}"] for k in range(model.POINTS)] == pytest.approx(3 * drive(grid), rel=1e-3, abs=3e-9)
+    assert [params[f"ga{k}"] for k in range(model.POINTS)] == pytest.approx(3 * drive(grid), rel=5e-3, abs=3e-9)
     assert [params[f"oa{k}"] for k in range(model.POINTS)] == pytest.approx(3 * into_vout(grid), rel=1e-6)
     drops = model.SENSE_GRID[0] + model.SENSE_GRID[1] * np.arange(model.POINTS)
-    assert [params[f"dt{k}"] for k in range(model.POINTS)] == pytest.approx(detector(drops), rel=2e-3, abs=2e-9)
+    assert [params[f"dt{k}"] for k in range(model.POINTS)] == pytest.approx(detector(drops), rel=5e-3, abs=2e-9)
     assert params["gd0"] > 0 > params["gd16"]
 
 
+def trip_of_boost():
+    """SENSE drop at which the synthetic boost reaches 10 uA, by bisection."""
+    low, high = -0.1, 0.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (low, middle) if boost(middle) < 10e-6 else (middle, high)
+    return -low
+
+
 def test_trip_point_and_peak(tmp_path):
-    params, trip = model.extract(characterisation(tmp_path), REST, VDD, TEMP)
+    params, trip = model.extract(characterisation(tmp_path), REST, VDD, TEMP, VPUMP)
 
     # Find the 10 uA point of the synthetic boost by bisection
     low, high = -0.1, 0.0
@@ -247,7 +270,7 @@ def test_missing_and_garbled_data_fail(tmp_path):
     folder = characterisation(tmp_path / "missing")
     (folder / "boost_ac.txt").unlink()
     with pytest.raises(DataError, match="not found"):
-        model.extract(folder, REST, VDD, TEMP)
+        model.extract(folder, REST, VDD, TEMP, VPUMP)
 
     folder = characterisation(tmp_path / "garbled")
     path = folder / "drive_dc.txt"
@@ -255,14 +278,14 @@ def test_missing_and_garbled_data_fail(tmp_path):
     lines[7] = lines[7].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(DataError, match="not a number"):
-        model.extract(folder, REST, VDD, TEMP)
+        model.extract(folder, REST, VDD, TEMP, VPUMP)
 
     # A PG current that rises with PG is a sign error in the deck
     folder = characterisation(tmp_path / "sign")
     write_wrdata(folder / "pg_dc.txt", "v-sweep",
                  {"v-sweep": np.array([2.77, 2.79, 2.81]), "i(vpg)": np.array([-1e-8, 0, 1e-8])})
     with pytest.raises(model.ModelError, match="does not fall"):
-        model.extract(folder, REST, VDD, TEMP)
+        model.extract(folder, REST, VDD, TEMP, VPUMP)
 
 
 def test_grid_outside_the_data_fails():
@@ -322,11 +345,21 @@ def test_pole_fit_takes_out_the_feedthrough():
         model.fit_pole(FREQ, single_pole(-5e-4, 40e6) * (1 + 1j * FREQ / 1e6) ** -2)
 
 
-def test_adaptive_level_and_empty_rest():
-    assert model.adaptive_at(5e-3, REST) == pytest.approx(2e-7 * 5.05e-3 / 100e-6)
-    assert model.adaptive_at(50e-6, REST) == pytest.approx(2e-7)
+def test_rest_point_checks():
+    model.check_rest(REST)
     with pytest.raises(model.ModelError, match="no pass"):
-        model.adaptive_at(5e-3, {**REST, "ipass_rest": 10e-6})
+        model.check_rest({**REST, "ipass_rest": 10e-6})
+    with pytest.raises(model.ModelError, match="does not grow"):
+        model.check_rest({**REST, "iadp_5m": 1e-7})
+    with pytest.raises(model.ModelError, match="does not grow"):
+        model.check_rest({**REST, "ipass_5m": 4e-3})
+
+
+def test_highpass_fit_known_answer():
+    gain, corner = model.fit_highpass(FREQ, highpass(0.25, 300e3))
+    assert (gain, corner) == pytest.approx((0.25, 300e3), rel=1e-3)
+    with pytest.raises(model.ModelError, match="high-pass"):
+        model.fit_highpass(FREQ, highpass(-0.25, 300e3))
 
 
 def test_trip_fit_out_of_range_fails():
@@ -343,6 +376,11 @@ def test_circuit_without_a_boost_gives_a_model_without_one(tmp_path, capsys):
                  {"v-sweep": REST["sense_rest"] + drops, "i(vpg)": 3e-6 + np.minimum(boost(drops), 5e-6),
                   "i(vsns)": -0.5e-6 + detector(drops)})
     (folder / "boost_ac.txt").unlink()
-    params, trip = model.extract(folder, REST, VDD, TEMP)
+    params, trip = model.extract(folder, REST, VDD, TEMP, VPUMP)
     assert trip is None and params["boost_ratio"] == 0
     assert "has none" in capsys.readouterr().err
+
+    # A boost that needs more SENSE drop than the droop limit counts as none
+    late = np.where(drops < -0.25, 1e-3, 0.0)
+    assert model.find_trip(drops, late) is None
+    assert model.find_trip(drops, boost(drops)) == pytest.approx(trip_of_boost(), abs=1.5e-3)

@@ -41,5 +41,12 @@ wrdata pass_ac_held.txt i(vpg)
 alter @vvout[acmag] = 1
 ac dec 10 100k 10meg
 wrdata pass_ac_moving.txt i(vpg)
+
+* Drive the drain alone for Cgd
+alter @vpg[acmag] = 0
+alter @vvout[acmag] = 0
+alter @vvin[acmag] = 1
+ac dec 10 100k 10meg
+wrdata pass_ac_drain.txt i(vpg)
 .endc
 .end

@@ -18,7 +18,7 @@ XPASS vin pg vout adpp pd 0 nahlo_pass
 Vadp adp adpp 0
 
 Vpd pd 0 0
-Iload vout 0 50u
+Iload vout 0 dc 50u
 
 .control
 set num_threads=1
@@ -30,5 +30,13 @@ echo "adp_rest = $&v(adp)"
 echo "iadp_rest = $&i(vadp)"
 let ipass = -i(vvin)
 echo "ipass_rest = $&ipass"
+
+* Take the sense-device current at 5 mA too
+alter @iload[dc] = 5m
+op
+echo "iadp_5m = $&i(vadp)"
+let ipass = -i(vvin)
+echo "ipass_5m = $&ipass"
+echo "pg_5m = $&v(pg)"
 .endc
 .end
