@@ -181,19 +181,20 @@ def pole_at_lag(freq, response, lag_deg=45.0):
     return float(freq[k - 1] + (target - low) / (high - low) * (freq[k] - freq[k - 1]))
 
 
-def fit_pole(freq, response):
-    """Fit g0 / (1 + j f/fp) + j 2 pi f c to a response; return fp, g0 and c.
+def fit_pole(freq, response, shape=None):
+    """Fit g0 shape / (1 + j f/fp) + j 2 pi f c to a response; return fp, g0 and c.
 
     The capacitive term takes the feedthrough of Cgs and of the mirror drains, which would
-    otherwise hide the pole of a fast mirror. For a trial fp the fit is linear, so fp alone
-    is searched.
+    otherwise hide the pole of a fast mirror, and shape takes a known response in series, such
+    as the gate hold. For a trial fp the fit is linear, so fp alone is searched.
     """
     freq = np.asarray(freq, dtype=float)
     response = np.asarray(response)
+    shape = np.ones(freq.size) if shape is None else np.asarray(shape)
     target = np.concatenate([response.real, response.imag])
 
     def solve(pole):
-        columns = np.vstack([1 / (1 + 1j * freq / pole), 1j * 2 * math.pi * freq]).T
+        columns = np.vstack([shape / (1 + 1j * freq / pole), 1j * 2 * math.pi * freq]).T
         design = np.vstack([columns.real, columns.imag])
         solution = np.linalg.lstsq(design, target, rcond=None)[0]
         return np.linalg.norm(design @ solution - target), solution
@@ -478,12 +479,21 @@ def extract(folder, rest, vdd, temp, vpump):
         raise ModelError("the drive into PG does not fall as PG rises")
     params["r_pg"] = -1 / slope
 
-    # Take the mirror pole at rest at both adaptive levels, and 100 and 200 mV either side
+    # Fit the share of VOUT that reaches the gates VGN and VGP through their hold capacitors
+    table = read_wrdata(folder / "drive_ac_rest.txt", "frequency")
+    gates = (table.get("v(vgn)", "complex") + table.get("v(vgp)", "complex")) / 2
+    params["k_hold"], params["f_hold"] = fit_highpass(table.get("frequency"), gates)
+
+    # Take the mirror pole at rest at both adaptive levels, and 100 and 200 mV either side,
+    # with the gate hold in series as the model has it
     poles = {}
     for name in ("rest", "loaded", "fall1", "fall2", "rise1", "rise2"):
         table = read_wrdata(folder / f"drive_ac_{name}.txt", "frequency")
-        above = table.get("frequency") >= 1e5
-        poles[name] = fit_pole(table.get("frequency")[above], table.get("i(vpg)", "complex")[above])[0]
+        freq = table.get("frequency")
+        above = freq >= 1e5
+        corner = 1j * freq[above] / params["f_hold"]
+        hold = 1 - params["k_hold"] * corner / (1 + corner)
+        poles[name] = fit_pole(freq[above], table.get("i(vpg)", "complex")[above], hold)[0]
     params["f_mirror"], params["f_mirror_high"] = poles["rest"], poles["loaded"]
     for side, sign in (("fall", -1), ("rise", 1)):
         for step in (1, 2):
@@ -491,11 +501,6 @@ def extract(folder, rest, vdd, temp, vpump):
             params[f"i_{side}{step}"], params[f"f_{side}{step}"] = current, poles[f"{side}{step}"]
         if not 0 < params[f"i_{side}1"] < params[f"i_{side}2"] or params[f"f_{side}1"] <= poles["rest"]:
             raise ModelError(f"the mirror pole does not rise with the drive current on a {side}")
-
-    # Fit the share of VOUT that reaches the gates VGN and VGP through their hold capacitors
-    table = read_wrdata(folder / "drive_ac_rest.txt", "frequency")
-    gates = (table.get("v(vgn)", "complex") + table.get("v(vgp)", "complex")) / 2
-    params["k_hold"], params["f_hold"] = fit_highpass(table.get("frequency"), gates)
 
     # Take the output and SENSE capacitances at 100 MHz, where the conductances are small
     table = read_wrdata(folder / "drive_ac_rest.txt", "frequency")

@@ -129,17 +129,18 @@ def characterisation(folder):
 
     # AC runs; the drive response carries the Cgs feedthrough
     feed = 1j * 2 * math.pi * FREQ * c_gs
+    hold = 1 - highpass(TRUTH["k_hold"], TRUTH["f_hold"])
     gain_rest = 2e-6 / 0.04
     write_wrdata(folder / "drive_ac_rest.txt", "frequency",
-                 {"frequency": FREQ, "i(vpg)": single_pole(-gain_rest, TRUTH["f_mirror"]) + feed,
+                 {"frequency": FREQ, "i(vpg)": single_pole(-gain_rest, TRUTH["f_mirror"]) * hold + feed,
                   "i(vvout)": -3e-3 + capacitor(TRUTH["c_out"] + TRUTH["c_couple"] + c_gs),
                   "i(vsns)": -capacitor(TRUTH["c_couple"]),
                   "v(vgn)": highpass(0.27, TRUTH["f_hold"]), "v(vgp)": highpass(0.23, TRUTH["f_hold"])})
     for name, gain in (("fall1", -2e-3), ("fall2", -2e-2), ("rise1", -4e-4), ("rise2", -3e-3)):
         write_wrdata(folder / f"drive_ac_{name}.txt", "frequency",
-                     {"frequency": FREQ, "i(vpg)": single_pole(gain, TRUTH[f"f_{name}"]) + feed})
+                     {"frequency": FREQ, "i(vpg)": single_pole(gain, TRUTH[f"f_{name}"]) * hold + feed})
     write_wrdata(folder / "drive_ac_loaded.txt", "frequency",
-                 {"frequency": FREQ, "i(vpg)": single_pole(-6e-4, TRUTH["f_mirror_high"]) + feed})
+                 {"frequency": FREQ, "i(vpg)": single_pole(-6e-4, TRUTH["f_mirror_high"]) * hold + feed})
     write_wrdata(folder / "adapt_ac.txt", "frequency",
                  {"frequency": FREQ, "i(vpg)": single_pole(0.3, TRUTH["f_adapt"])})
     write_wrdata(folder / "adapt_ac_loaded.txt", "frequency",
@@ -384,3 +385,20 @@ def test_circuit_without_a_boost_gives_a_model_without_one(tmp_path, capsys):
     late = np.where(drops < -0.25, 1e-3, 0.0)
     assert model.find_trip(drops, late) is None
     assert model.find_trip(drops, boost(drops)) == pytest.approx(trip_of_boost(), abs=1.5e-3)
+
+
+def test_trip_node_against_closed_forms():
+    # Hold current at half the travel: the feed's share of i_trip and MTD's exponential tail
+    hold = model.trip_hold(0.5, 4e-6, 0.1)
+    feed = 4e-6 * 0.5 / (1 + 0.5 ** 8) ** 0.125
+    assert hold == pytest.approx(feed + 4e-6 * (math.exp(-5) - math.exp(-10)), rel=1e-9)
+    assert model.trip_hold(0.0, 4e-6, 0.1) == pytest.approx(0.0, abs=1e-18)
+
+    # A small step about an on point settles with the time constant charge / slope
+    travel = model.trip_equilibrium(20e-6, 4e-6, 0.1)
+    tau = 100e-15 / model.trip_slope(travel, 4e-6, 0.1)
+    time = np.arange(0, 20 * tau, tau / 200)
+    detect = np.where(time > 0, 20.2e-6, 20e-6)
+    diode = model.trip_response(time, detect, 4e-6, 0.1, 100e-15)
+    rise = (diode - diode[0]) / (diode[-1] - diode[0])
+    assert float(np.interp(1 - math.exp(-1), rise, time)) == pytest.approx(tau, rel=0.03)
