@@ -151,7 +151,7 @@ The boost as first drawn was reviewed by a reviewer who had only the specificati
      - Bursts of 50 uA to 5 mA steps at 5 and 10 MHz raise the mean VOUT by 25 to 33 mV at ff_hot, with peaks up to 1.953 V, because each step leaves about 4 pC in PG that only MNO removes.
      - Minor
      - None yet. A release-side detector that pulls PG down was suggested and not tried, and narrowing MBST to 30 um left the mean at 1.833 V. The peaks stay within the 200 mV of the overshoot row.
-     - Not covered by a row. Rows ``overshoot`` and ``droop_after_release`` hold the peaks of single steps, and the model's burst row is pending.
+     - Not covered by a row. Rows ``overshoot`` and ``droop_after_release`` hold the peaks of single steps. Row ``model_burst_droop`` holds the model's droop under bursts of a 50 to 100 MHz clock, but no row holds the mean VOUT under bursts.
    * - B5
      - PD asserted during a 5 mA step drove SENSE to -0.32 V at tt and -0.34 V at ff_hot, because the 1 um clamp XMSCL could not hold it against the fall of VOUT through CC.
      - Minor
@@ -167,3 +167,103 @@ The boost as first drawn was reviewed by a reviewer who had only the specificati
      - Minor
      - Outside the conditions of use. PD must stay high until VIN is valid, as in R9, and the datasheet says so.
      - No bench covers it, as for R9.
+
+Review of the model
+-------------------
+
+The Verilog-A model was built against the transistor load step at each corner, and its early failures are in ``doc/notes/model-droop-agreement.md`` (M1 to M4). It was then reviewed by a reviewer who had the specification, the plan, the circuit and the model's sources, and who made three runs of the ``model`` bench or of scratch decks copied from it (M5 to M16). Figures of failing cases are from those runs. Figures of fixes are from the run named in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - The drive table was taken with the adaptive bias free, which doubles the drive of a 100 mV droop, so the model drooped 92.9 mV against 133.2 mV at tt (-30%).
+     - Serious
+     - The drive bench holds the sense device's drain and feeds MPA its rest current. A second table is taken with the 5 mA level of the adaptive bias.
+     - Row ``model_agreement``.
+   * - M2
+     - The boost followed its static table through one lag and acted about 2 ns early, because the trip node first has to leave its parked level (-15.5% at tt).
+     - Serious
+     - The trip node is a state of the model, fitted to the boost pole and to the half time of a SENSE step in the block bench.
+     - Row ``model_agreement``.
+   * - M3
+     - A second equal lag on the boost gave the droop but stretched the end of the pulse, so VOUT rose 120 mV above rest after the droop at tt.
+     - Serious
+     - As M2. The turn-off then follows from MTD's own current.
+     - Row ``model_agreement``. No row holds the model's settling.
+   * - M4
+     - The model's operating point did not converge, because the tables held their end values and left VOUT with no conductance at the first iteration.
+     - Minor
+     - The tables go on past their ends with 1 nA a grid step.
+     - ``tests/test_model_va.py`` compiles the model and checks its operating point.
+   * - M5
+     - The droop agrees only because the minimum comes before the model departs from the transistors. After it the model's PG runs 54 mV ahead and its settling reads 19 against 116 ns at ff_hot, 15 against 78 ns at tt.
+     - Serious
+     - The model now carries the share of VOUT that the gate hold capacitors pass to VGN and VGP (0.25 above 0.29 MHz at tt). The settling still reads short (16 against 78 ns at tt), because the model's boost leaves about 10% more charge on PG than the transistors. Not fixed further. The datasheet says the model is not for settling.
+     - No row. The datasheet's model table gives the model's and the transistors' overshoot side by side.
+   * - M6
+     - The burst figure was checked against transistors only over the first 4 us at tt, while it is set 15 us into the record. At ff_hot over the whole record the transistors drooped 170.4 mV against the model's 164.6 mV.
+     - Serious
+     - None in CI, because a transistor run of the burst at ff_hot takes longer than the CI budget allows. The comparison was run again by hand on the final burst, and its figures are in the datasheet.
+     - By-hand run, recorded in ``doc/notes/model-droop-agreement.md``.
+   * - M7
+     - With a 5 mA load the model's operating point could converge to VOUT 3.6 V and PG 4908 V, because the adaptive share went below zero and the tables ran on in straight lines.
+     - Serious
+     - The share is held at zero or above, the tables end flat (M4), and PG is held between VSS and VPUMP. The model now takes VPUMP from its corner.
+     - ``tests/test_model_va.py`` checks the operating point at 50 uA, at 5 mA and at VIN 2.05 V.
+   * - M8
+     - The 5 mA level of the adaptive bias was scaled linearly from rest and came out 34% high, so the model's 5 mA output sat 4 to 6 mV low.
+     - Minor
+     - The rest deck takes the sense-device current, the pass current and PG from an operating point at 5 mA, and the second tables are taken there. A coarse table also moved the zero crossing of the 5 mA table by 7 mV, so each table now has its own interpolation scale. The model's 5 mA output at tt is 1.7984 V against 1.7990 V for the transistors.
+     - ``tests/test_model.py`` (the 5 mA level comes from the rest point).
+   * - M9
+     - The adaptive pole and the mirror pole were taken at rest only, and the mirror pole ran up to 1.37 GHz by linear extrapolation at the end of the table.
+     - Minor
+     - Both poles are also taken at the 5 mA level, and the mirror pole goes through points at 100 and 200 mV on each side and stays flat beyond.
+     - ``tests/test_model.py``.
+   * - M10
+     - The drain term is taken at one current and Cgd was lumped to VSS, so a card is good only at its own VIN and has no path from VIN to PG.
+     - Minor
+     - Cgd now goes to VIN. The drain term is not tabulated against current, and the datasheet says that a card is valid at its own corner and VIN only.
+     - None.
+   * - M11
+     - The tables stopped at 200 mV although 300 mV was swept, so droops near the limit ran on extrapolation.
+     - Minor
+     - The tables span the whole sweep.
+     - ``tests/test_model.py``.
+   * - M12
+     - A boost that fires at rest would not show, because the SENSE sweep is taken relative to its rest value.
+     - Minor
+     - The bench fails when raising SENSE above rest lowers the boost current by 10 uA or more.
+     - Row ``boost_off_mismatch`` on the transistors. ``tests/test_model.py`` for the check.
+   * - M13
+     - The planted fault was caught by 7 mV on the burst row at ff_hot only, and the model's loss of its boost showed only in a progress line.
+     - Minor
+     - An own row ``model_boost_peak`` (at least 500 uA at ff_hot) holds the model's boost, and the fault is aimed at it.
+     - Row ``model_boost_peak`` and the fault ``sense_sink_gate_on_pd``.
+   * - M14
+     - Three of nine mutations of the extraction survived the tests, and no test touched the Verilog-A.
+     - Minor
+     - ``tests/test_model_va.py`` compiles the model with OpenVAF and checks its operating points against the synthetic block data, and the trip node's hold current and time constant are tested against closed forms.
+     - ``tests/test_model_va.py`` and ``tests/test_model.py``.
+   * - M15
+     - The burst was an uncorrelated staircase, its first 13 bits were zero, and it never reached full activity at a burst's start.
+     - Note
+     - Each burst has an activity from 1/8 to 1, the first runs at full activity, and the PRBS31 generator skips its first 256 bits. The cycle-mean load is still a staircase with 5 ns edges, not charge packets.
+     - ``tests/test_burst.py``.
+   * - M16
+     - The model rows run only at each corner's own VIN, and the card follows the simulator temperature while its tables are fixed.
+     - Note
+     - None. The datasheet says that a card is valid at its own corner, VIN and temperature.
+     - None.
+   * - P1
+     - The datasheet's new curve of the rejection from VIN at 50 uA shows 21.8 dB at 1 MHz at ff_hot, VIN 2.3 V, under the 25 dB that the specification asks at 5 mA.
+     - Minor
+     - None. The specification holds the rejection at 5 mA, where it is 35.9 dB or more. The datasheet gives the 50 uA figures.
+     - No row.

@@ -50,6 +50,16 @@ def panels(rows, columns, width, height, **options):
     return fig, axes
 
 
+def label_pair(fig, pair, titles, ylabel, xlabel, title):
+    """Title two panels side by side, label their axes, and put the legend in the right one."""
+    for axis, name in zip(pair, titles):
+        axis.set_title(name, fontsize=9)
+        axis.set_xlabel(xlabel)
+    pair[0].set_ylabel(ylabel)
+    pair[1].legend(fontsize=7)
+    fig.suptitle(title, fontsize=10)
+
+
 def save(fig, path, caption):
     fig.text(0.01, 0.01, caption, fontsize=6, color="0.4")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
@@ -91,15 +101,10 @@ def load_step(spec, out, caption):
             time, vout = window(table, "v(vout)", edge.start + STEP_WINDOW[0], edge.start + STEP_WINDOW[1])
             curves[name][corner] = ((time - edge.start) * 1e9, vout * 1e3)
             axis.plot(*curves[name][corner], color=COLOURS[corner], label=corner)
-    step, release = axes[0]
-    step.set_title("Step, 50 uA to 5 mA", fontsize=9)
-    release.set_title("Release, 5 mA to 50 uA", fontsize=9)
-    step.set_ylabel("VOUT (mV)")
-    for axis in (step, release):
-        axis.set_xlabel("time from the edge (ns)")
+    label_pair(fig, axes[0], ("Step, 50 uA to 5 mA", "Release, 5 mA to 50 uA"), "VOUT (mV)",
+               "time from the edge (ns)", "Load step at VIN 3.6 V, 5 ns edges")
+    for axis in axes[0]:
         axis.set_xlim(STEP_WINDOW[0] * 1e9, STEP_WINDOW[1] * 1e9)
-    release.legend(fontsize=7)
-    fig.suptitle("Load step at VIN 3.6 V, 5 ns edges", fontsize=10)
     save(fig, out / "load_step.png", caption)
     return curves
 
@@ -271,14 +276,8 @@ def function(spec, out, caption):
                 curves[name]["PD"] = (time * 1e6, pd)
     for name, axis in zip(curves, axes[0]):
         axis.plot(*curves[name]["PD"], color="0.5", linewidth=0.8, linestyle="--", label="PD")
-    release, entry = axes[0]
-    release.set_title("PD release and start-up", fontsize=9)
-    entry.set_title("PD entry", fontsize=9)
-    release.set_ylabel("voltage (V)")
-    for axis in (release, entry):
-        axis.set_xlabel("time (us)")
-    entry.legend(fontsize=7)
-    fig.suptitle("Start-up and power-down, 50 uA load", fontsize=10)
+    label_pair(fig, axes[0], ("PD release and start-up", "PD entry"), "voltage (V)", "time (us)",
+               "Start-up and power-down, 50 uA load")
     save(fig, out / "function.png", caption)
     return curves
 

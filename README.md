@@ -6,6 +6,8 @@ The loop alone cannot move the pass gate within the first 15 ns of a 5 ns load e
 
 The pass device and the mirrors use 5 V devices (g5v0d10v5, and the native nfet_05v0_nvt for the boost's detector), because the pass gate sits above the 1.8 V oxide rating. No thin-oxide device is used. VPUMP comes from the chip's 5 V domain.
 
+The regulator needs no clocked logic, so the project has no logic, logic testbench or digital flow.
+
 ## Block diagram
 
 ```
@@ -40,7 +42,7 @@ The pins, the operating conditions, the figures at each corner and the main curv
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/nahlo.toml` that `make test` makes, on the circuit and layout of commit ef7c3c6 (the table is that run's `build/signoff/nahlo/spec/table.md`). The three blocks of the core, `nahlo_pass`, `nahlo_cgpair` and `nahlo_mirror`, are simulated from their layouts, extracted for capacitance by Magic. The bias and the reference buffer are simulated from their schematics, because they are not drawn yet. The status column says "on the schematic" for every transistor-level figure, extracted or not. The corners are tt (3.3 V, 5.0 V, 27 C), ss_cold (ss, 2.3 V, 4.5 V, -40 C) and ff_hot (ff, 3.6 V, 5.5 V, 125 C). Rows that name a VIN range run at VIN 2.3 and 3.6 V at every corner. Nothing here comes from a model yet.
+Every figure below comes from the run `signoff run signoff/nahlo.toml` that `make test` makes, on commit 1eb20b3 (the table is that run's `build/signoff/nahlo/spec/table.md`). The three blocks of the core, `nahlo_pass`, `nahlo_cgpair` and `nahlo_mirror`, are simulated from their layouts, extracted for capacitance by Magic. The bias and the reference buffer are simulated from their schematics, because they are not drawn. The two model rows and `model_boost_peak` come from the Verilog-A model, whose parameters the `model` bench takes from block runs on those same netlists, and the status column says "on the schematic" for them and for every transistor-level figure alike. The corners are tt (3.3 V, 5.0 V, 27 C), ss_cold (ss, 2.3 V, 4.5 V, -40 C) and ff_hot (ff, 3.6 V, 5.5 V, 125 C). Rows that name a VIN range run at VIN 2.3 and 3.6 V at every corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -61,8 +63,8 @@ Every figure below comes from the run `signoff run signoff/nahlo.toml` that `mak
 | Whole circuit, settled output error in each phase | at least -30, at most 30 | 6.588 | mV | ff_hot | -3.4649 | 6.588 | met on the schematic |
 | Power-down release to within 18 mV of final | at most 20 | 14.947 | us | ss_cold | 11.013 | 14.947 | met on the schematic |
 | Output overshoot during start-up | at most 200 | 0.22528 | mV | ff_hot | 0.084901 | 0.22528 | met on the schematic |
-| Model droop against transistor droop, same corner | at least -20, at most 20 |  | % |  |  |  | not measured |
-| Droop under a pseudo-random burst of logic load (model) | at most 200 |  | mV |  |  |  | not measured |
+| Model droop against transistor droop, same corner | at least -20, at most 20 | -3.2622 | % | ss_cold | -3.2622 | -0.33221 | met on the schematic |
+| Droop under a pseudo-random burst of logic load (model) | at most 200 | 156.96 | mV | ff_hot | 95.302 | 156.96 | met on the schematic |
 | Droop of a 5 mA step 50 ns to 2 us after a release | at most 200 | 174.19 | mV | ff_hot vdd=3.6 | 113.76 | 174.19 | met on the schematic |
 | Output at the end of each power-down phase | at most 100 | 0.61548 | mV | ff_hot | 0.15266 | 0.61548 | met on the schematic |
 | Current from VIN at the end of each power-down phase | at most 1 | 0.54308 | uA | ff_hot | 0.00024611 | 0.54308 | met on the schematic |
@@ -72,8 +74,9 @@ Every figure below comes from the run `signoff run signoff/nahlo.toml` that `mak
 | DC error over mismatch at the slow, cold corner with VPUMP at 5.5 V | at least -30, at most 30 | 6.2499 | mV | ss_cold vpump=5.5 sample 5 | 0.93008 | 6.2499 | met on the schematic |
 | Charge from VIN and VPUMP in the first 200 ns of power-down at 50 uA | at most 20 | 13.359 | pC | ff_hot | 13.013 | 13.359 | met on the schematic |
 | Trip-diode gate drive at rest over mismatch at ss, -40 and 125 C, VPUMP 4.5 and 5.5 V | at most 500 | 392.02 | mV | ss_cold temp=125 vpump=4.5 sample 15 | 166.26 | 392.02 | met on the schematic |
+| Peak boost current into PG in the model's 5 mA step | at least 500 | 1279.8 | uA | ff_hot | 1279.8 | 1279.8 | met on the schematic |
 
-The verdict of that run is SIGNOFF OPEN. Every locked row and every row of the project's own is met at every corner on the extracted core. `signoff/pending` lists what is still open: the two model rows and the model fault, which are not built yet, and the planted fault `replica_body_to_source`, which this run no longer catches because it patches the schematic of a block that is now simulated from its layout (LVS in `signoff/nahlo_cgpair.toml` catches the same patch). Each drawn block's own configuration ends in SIGNOFF PASS. The design notes under `doc/notes/` give the cause and fix of each failure met on the way, and `doc/design_review.rst` the review findings with the row that covers each. `doc/datasheet.md` gives the main curves, and `doc/crossings.md` the run at the crossings of the ranges outside CI (`make crossings`), which also simulates the extracted core.
+The verdict of that run is SIGNOFF OPEN. Every locked row and every row of the project's own is met at every corner. The planted fault `sense_sink_gate_on_pd` is caught. `signoff/pending` lists the one item still open, the planted fault `replica_body_to_source`, which this run does not catch because it patches the schematic of a block that is simulated from its layout (LVS in `signoff/nahlo_cgpair.toml` catches the same patch). Each drawn block's own configuration ends in SIGNOFF PASS. The design notes under `doc/notes/` give the cause and fix of each failure met on the way, and `doc/design_review.rst` the review findings with the row that covers each. `doc/datasheet.md` gives every figure at every corner with its source and the main curves, and `doc/crossings.md` the run at the crossings of the ranges outside CI (`make crossings`), which also simulates the extracted core.
 
 ## Getting started
 
@@ -103,7 +106,7 @@ Every bench is a plain ngspice deck under `benches/`. It feeds VIN and VPUMP thr
 | `load_burst` | worst droop of a 5 mA step 50 ns, 200 ns, 500 ns, 1 us and 2 us after a release |
 | `dc` | DC error at 50 uA, 500 uA, 2 mA and 5 mA |
 | `offset` | DC error at 50 uA of one mismatch sample (30 fixed seeds at tt) |
-| `psrr` | rejection from VIN at 10 kHz and 1 MHz, from VPUMP at 1 MHz, at 5 mA |
+| `psrr` | rejection from VIN at 10 kHz and 1 MHz, from VPUMP at 1 MHz, at 5 mA (it also writes the rejection from VIN at 50 uA for the datasheet, which no row judges) |
 | `dropout` | VOUT with VIN at 2.05 V and 5 mA |
 | `loop` | phase margin by double injection at PG, at 50 uA, 500 uA and 5 mA |
 | `refbuf_loop` | buffer phase margin by voltage injection at its inverting input, loaded by the core |
@@ -114,8 +117,21 @@ Every bench is a plain ngspice deck under `benches/`. It feeds VIN and VPUMP thr
 | `pass_pg_cap` | capacitance at PG of the pass block alone (`signoff/nahlo_pass.toml`) |
 | `cgpair_ratio` | current ratio of MNC to MNR and of MPC to MPR at rest (`signoff/nahlo_cgpair.toml`) |
 | `mirror_ratio` | ratio of MPO to MPD at 100 uA (`signoff/nahlo_mirror.toml`) |
+| `model` | command bench `python3 -m nahlo.model`: the model's droop error against the transistor `load_step`, its droop under the logic burst, its boost trip point and peak current |
 
 The `offset` bench also prints the rest source-gate voltage of the trip diode MTD, which the row `boost_off_mismatch` judges over mismatch at ss, -40 C, VPUMP 5.5 V.
+
+## Model
+
+`model/nahlo_ldo.va` is a Verilog-A model of the regulator between VIN, VOUT and VSS, compiled by OpenVAF. It holds the pass device as an EKV law with a body factor, the error stage as tables of current into PG and into VOUT against the VOUT error at two levels of the adaptive bias, the mirror and adaptive-bias poles, the gate hold of VGN and VGP, and the droop boost with its detector table and trip node. It is continuous-time only, because OpenVAF gives wrong results for `cross`, `timer`, `transition`, `idtmod` and `absdelay`.
+
+The `model` bench takes its parameters at its own corner. It runs the block decks under `model/decks/` on the netlists that signoff gives it (the rest point at 50 uA and 5 mA, the drive sweeps with PG and VOUT held, the SENSE sweep, AC runs for the poles and capacitances, and a SENSE step for the trip node), fits the parameters (`nahlo/model.py`), writes them as `nahlo_ldo.mod`, compiles the model and runs it. In the same bench it runs the transistor `load_step` deck and compares the droop, and it drives the model with the seeded logic burst of `nahlo/burst.py`. Run it alone at one corner with:
+
+```
+make model CORNER=ff_hot
+```
+
+A card is valid at the corner, VIN and temperature it was taken at. The model has no PD, VPUMP, VREF or IBIAS pins, so it has no start-up, power-down, dropout or supply rejection, and its settling after a droop reads shorter than the transistors' (see `doc/design_review.rst`, M5).
 
 ## Layout
 
@@ -136,3 +152,4 @@ The input pair is drawn common-centroid (ABBA, with dummies at the ends), and th
 | `tests/faults/replica_body_to_source.patch` | Ties the bodies of the MNR replica diodes to their source in the schematic | LVS of `signoff/nahlo_cgpair.toml`. The main run no longer catches it, because it simulates the drawn pair, so it stands in `signoff/pending` as a miss |
 | `tests/faults/pass_missing_via.patch` | Leaves the rightmost drain strip of each MNP half without its via1 to the VIN bus | LVS of `signoff/nahlo_pass.toml` |
 | `tests/faults/mirror_order_slip.patch` | Gives the last drain strip of both fold mirrors to the diode half, 12 fingers against 8 | LVS of `signoff/nahlo_mirror.toml` |
+| `tests/faults/sense_sink_gate_on_pd.patch` | Takes the gates of the boost's sense sink in the bias from PD instead of IBIAS, so the boost never fires | Row `model_boost_peak` of the main run: the model bench finds no boost in the block runs, and the model's peak boost current falls from about 1.3 mA to 0 at ff_hot |

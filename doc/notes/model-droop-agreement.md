@@ -9,6 +9,7 @@ The first working model drooped 92.9 mV against 133.2 mV for the transistors at 
 | 3 | Second equal lag on the boost | -2.6% | -4.4% | +3.0% | droop 115 against 126 mV, highest VOUT +140 against +77 mV |
 | 4 | Drive tables at two adaptive levels, a mirror pole for each side | -2.4% | not run | not run | droop 115 against 126 mV, highest VOUT +135 against +77 mV |
 | 5 | Trip node as a charge, in place of the two lags | -0.6% | -4.0% | -1.0% | droop 121 against 126 mV, highest VOUT +77 against +77 mV |
+| 6 | Gate hold, adaptive bias and PG at the measured 5 mA point, Cgd, per-side mirror poles through two points, PG bounds, a scale for each table (review M5 to M11) | -0.3% | -3.3% | -1.0% | at ff_hot on the final burst, droop 157.0 against 159.1 mV over its first 1.5 us |
 
 ## Drive table overstated by the adaptive bias
 
@@ -30,4 +31,4 @@ The model's operating point did not converge, with a singular matrix at VOUT, be
 
 ## Choice of the model fault
 
-The first candidate for the fault that moves a model figure drew the sense sink with one unit finger instead of four. At ff_hot it raised the transistors' droop to 208.8 mV, but the model's burst droop only to 190.5 mV, under the 200 mV limit, so it was not planted. The planted fault takes the sink's gates from PD (`tests/faults/sense_sink_gate_on_pd.patch`). By hand at ff_hot it gave a transistor droop of 231.5 mV, a model droop of 221.1 mV and a burst droop of 207.0 mV, and the model bench reported that the boost no longer trips within its SENSE sweep.
+The first candidate for the fault that moves a model figure drew the sense sink with one unit finger instead of four. At ff_hot it raised the transistors' droop to 208.8 mV, but the model's burst droop only to 190.5 mV, under the 200 mV limit, so it was not planted. The planted fault takes the sink's gates from PD (`tests/faults/sense_sink_gate_on_pd.patch`). At first it was aimed at the row `model_burst_droop`. With it the slow, cold corner's boost still reached 10 uA, 295 mV into the SENSE sweep, where the boost line could not be fitted, so the bench failed there and signoff did not count the catch. The bench now treats a boost that needs more than 200 mV of SENSE drop as none, and the fault is aimed at the own row `model_boost_peak`. In the run on commit 1eb20b3 it gave, at ff_hot, a peak boost current of 0 against the row's 500 uA, a burst droop of 218.1 mV, and a model droop of 230.3 mV against 231.7 mV for the transistors.
