@@ -114,6 +114,16 @@ def on_grid(x, y, first, step, points=POINTS):
     return np.interp(grid, x, y)
 
 
+def search_log(cost, low, high, count, spans):
+    """Minimise cost over a log10 value: a coarse grid from low to high, then finer grids."""
+    logs = np.linspace(low, high, count)
+    best = logs[int(np.argmin([cost(value) for value in logs]))]
+    for span in spans:
+        logs = np.linspace(best - span, best + span, 21)
+        best = logs[int(np.argmin([cost(value) for value in logs]))]
+    return best
+
+
 def ekv_inverse(current, scale):
     """Normalised gate drive of the EKV law, the inverse of ln(1 + exp(v/2))^2."""
     root = np.sqrt(current / scale)
@@ -142,14 +152,7 @@ def fit_pass(vg, vs, current, ut, low=20e-6, high=8e-3):
         coefficients = np.linalg.lstsq(design, vg, rcond=None)[0]
         return math.sqrt(np.mean((design @ coefficients - vg) ** 2)), coefficients
 
-    # Search the scale on a coarse grid, then refine around the best point
-    logs = np.linspace(-8, 0, 161)
-    errors = [residual(value)[0] for value in logs]
-    best = logs[int(np.argmin(errors))]
-    for span in (0.05, 0.005, 0.0005):
-        logs = np.linspace(best - span, best + span, 21)
-        errors = [residual(value)[0] for value in logs]
-        best = logs[int(np.argmin(errors))]
+    best = search_log(lambda value: residual(value)[0], -8, 0, 161, (0.05, 0.005, 0.0005))
     rms, (vt0, body, slope) = residual(best)
     if not (0 < body and 0 < slope):
         raise ModelError(f"the pass fit is unphysical (body {body:.3g}, slope {slope:.3g})")
@@ -199,12 +202,8 @@ def fit_pole(freq, response, shape=None):
         solution = np.linalg.lstsq(design, target, rcond=None)[0]
         return np.linalg.norm(design @ solution - target), solution
 
-    # Search the pole on a coarse grid, then refine around the best point
-    logs = np.linspace(math.log10(freq[0]), math.log10(freq[-1]), 161)
-    best = logs[int(np.argmin([solve(10 ** value)[0] for value in logs]))]
-    for span in (0.03, 0.003, 0.0003):
-        logs = np.linspace(best - span, best + span, 21)
-        best = logs[int(np.argmin([solve(10 ** value)[0] for value in logs]))]
+    best = search_log(lambda value: solve(10 ** value)[0], math.log10(freq[0]), math.log10(freq[-1]),
+                      161, (0.03, 0.003, 0.0003))
     error, (gain, feed) = solve(10 ** best)
     if best <= math.log10(freq[0]) + 0.1 or best >= math.log10(freq[-1]) - 0.1:
         raise ModelError(f"the pole fit ends at the edge of the sweep ({10 ** best:.3g} Hz)")
@@ -362,7 +361,7 @@ def trip_node(folder, rest, drop, detect, trip, i_trip):
 
 
 def fit_highpass(freq, response):
-    """Fit k (j f/fh) / (1 + j f/fh) to a response; return k and fh, fh by a search as in fit_pole."""
+    """Fit k (j f/fh) / (1 + j f/fh) to a response; return k and fh, fh searched as in fit_pole."""
     freq = np.asarray(freq, dtype=float)
     response = np.asarray(response)
 
@@ -371,11 +370,8 @@ def fit_highpass(freq, response):
         gain = float(np.real(np.vdot(shape, response) / np.vdot(shape, shape)))
         return np.linalg.norm(gain * shape - response), gain
 
-    logs = np.linspace(math.log10(freq[0]), math.log10(freq[-1]), 161)
-    best = logs[int(np.argmin([solve(10 ** value)[0] for value in logs]))]
-    for span in (0.03, 0.003, 0.0003):
-        logs = np.linspace(best - span, best + span, 21)
-        best = logs[int(np.argmin([solve(10 ** value)[0] for value in logs]))]
+    best = search_log(lambda value: solve(10 ** value)[0], math.log10(freq[0]), math.log10(freq[-1]),
+                      161, (0.03, 0.003, 0.0003))
     error, gain = solve(10 ** best)
     if not 0 < gain < 1 or error > 0.3 * np.linalg.norm(response):
         raise ModelError(f"the gate hold does not fit a high-pass (gain {gain:.3g})")
@@ -480,15 +476,15 @@ def extract(folder, rest, vdd, temp, vpump):
     params["r_pg"] = -1 / slope
 
     # Fit the share of VOUT that reaches the gates VGN and VGP through their hold capacitors
-    table = read_wrdata(folder / "drive_ac_rest.txt", "frequency")
-    gates = (table.get("v(vgn)", "complex") + table.get("v(vgp)", "complex")) / 2
-    params["k_hold"], params["f_hold"] = fit_highpass(table.get("frequency"), gates)
+    at_rest = read_wrdata(folder / "drive_ac_rest.txt", "frequency")
+    gates = (at_rest.get("v(vgn)", "complex") + at_rest.get("v(vgp)", "complex")) / 2
+    params["k_hold"], params["f_hold"] = fit_highpass(at_rest.get("frequency"), gates)
 
     # Take the mirror pole at rest at both adaptive levels, and 100 and 200 mV either side,
     # with the gate hold in series as the model has it
     poles = {}
     for name in ("rest", "loaded", "fall1", "fall2", "rise1", "rise2"):
-        table = read_wrdata(folder / f"drive_ac_{name}.txt", "frequency")
+        table = at_rest if name == "rest" else read_wrdata(folder / f"drive_ac_{name}.txt", "frequency")
         freq = table.get("frequency")
         above = freq >= 1e5
         corner = 1j * freq[above] / params["f_hold"]
@@ -503,10 +499,9 @@ def extract(folder, rest, vdd, temp, vpump):
             raise ModelError(f"the mirror pole does not rise with the drive current on a {side}")
 
     # Take the output and SENSE capacitances at 100 MHz, where the conductances are small
-    table = read_wrdata(folder / "drive_ac_rest.txt", "frequency")
-    freq = table.get("frequency")
-    params["c_couple"] = -capacitance(freq, table.get("i(vsns)", "complex"), 1e8)
-    c_vout = capacitance(freq, table.get("i(vvout)", "complex"), 1e8)
+    freq = at_rest.get("frequency")
+    params["c_couple"] = -capacitance(freq, at_rest.get("i(vsns)", "complex"), 1e8)
+    c_vout = capacitance(freq, at_rest.get("i(vvout)", "complex"), 1e8)
     params["c_out"] = c_vout - params["c_couple"] - params["c_gs"]
     table = read_wrdata(folder / "sense_ac.txt", "frequency")
     params["c_sense"] = capacitance(table.get("frequency"), table.get("i(vsns)", "complex"), 1e8) \
@@ -591,7 +586,6 @@ def main():
                          "iadp_5m", "ipass_5m", "pg_5m"))
         check_rest(rest)
         values.update(rest)
-        values["iadp_high"] = rest["iadp_5m"]
         run_deck(folder, "drive", compose(DECKS / "drive.sp", values, header, netlist))
         run_deck(folder, "pass", compose(DECKS / "pass.sp", values, header, netlist))
         drop, _, boost = boost_sweep(folder, rest)

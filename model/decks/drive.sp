@@ -16,7 +16,7 @@ dc Vvout $&lo $&hi 5m
 wrdata drive_dc.txt i(vpg) i(vvout) i(vvin)
 
 * Sweep VOUT again with the adaptive bias and the PG of a 5 mA load
-alter @iadp[dc] = $&iadp_high
+alter @iadp[dc] = $&iadp_5m
 alter @vpg[dc] = $&pg_5m
 dc Vvout $&lo $&hi 5m
 wrdata drive_dc_high.txt i(vpg) i(vvout) i(vvin)
@@ -60,7 +60,7 @@ wrdata drive_ac_rise2.txt i(vpg)
 
 * Drive VOUT at rest with the adaptive bias of 5 mA
 alter @vvout[dc] = $&vout_rest
-alter @iadp[dc] = $&iadp_high
+alter @iadp[dc] = $&iadp_5m
 ac dec 10 100k 1g
 wrdata drive_ac_loaded.txt i(vpg)
 alter @iadp[dc] = $&iadp_rest
@@ -72,7 +72,7 @@ alter @vvout[dc] = $&below
 alter @iadp[acmag] = 1
 ac dec 10 10k 1g
 wrdata adapt_ac.txt i(vpg)
-alter @iadp[dc] = $&iadp_high
+alter @iadp[dc] = $&iadp_5m
 ac dec 10 10k 1g
 wrdata adapt_ac_loaded.txt i(vpg)
 alter @iadp[dc] = $&iadp_rest
