@@ -25,6 +25,10 @@ A second equal lag (attempt 3) gave the delay and a good droop, but it also stre
 
 Fix: the trip node is a state of the model, charged by the detector current against a feed that saturates at the trip current and against MTD, whose current MBST copies into PG. The trip current and the MBST ratio come from the static SENSE sweep. The node's charge and MTD's swing are fitted to the boost pole just past the trip point and to the half time of the SENSE step. The turn-off then follows from MTD's own current, with no parameter of its own.
 
+## Mirror pole fit at the slow, cold corner
+
+The run on commit f323629 failed at ss_cold, where the fit of the mirror pole at the 200 mV fall left 20% of the response unexplained. Below about 3 MHz the gate hold lets VGN follow VOUT, so the drive falls to 0.62 of its DC value before the mirror pole near 400 MHz, and one pole with a feedthrough capacitance cannot follow both. The fit now takes the fitted gate hold as a known factor in series with the pole, as the model has it, and every pole fits at all three corners.
+
 ## Operating point of the first model
 
 The model's operating point did not converge, with a singular matrix at VOUT, because the tables held their end values, so at the first iteration (VOUT at 0 V) nothing in the model had a conductance at VOUT. The tables now continue past their ends in a straight line.
