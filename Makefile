@@ -26,8 +26,8 @@ deps: $(VENV)/done
 # Sweep the devices and size the blocks
 sizing: deps
 	$(PYTHON) -m nahlo.gmid --out build/gmid
-	$(PYTHON) -m nahlo.sizing --tables build/gmid --targets sizing/targets.csv --c-g-pf 20 --bleed-ua 51
-	$(PYTHON) -m nahlo.sizing --tables build/gmid --targets sizing/targets.csv --c-g-pf 20 --bleed-ua 51 --budget-corner ff
+	$(PYTHON) -m nahlo.sizing --tables build/gmid --targets sizing/targets.csv --c-g-pf 20 --bleed-ua 45
+	$(PYTHON) -m nahlo.sizing --tables build/gmid --targets sizing/targets.csv --c-g-pf 20 --bleed-ua 45 --budget-corner ff
 
 # Draw the block layouts into build/gds
 layout: deps

@@ -4,8 +4,9 @@
 .include benches/fixture.spice
 XDUT vin vpump 0 vout vref ibias pd nahlo
 
-* Power-down held low
-Vpd pd_s 0 0
+* Power-down held low, at 0 V unless pdlow is given
+.param pdlow = 0
+Vpd pd_s 0 {pdlow}
 Rpd pd_s pd 1k
 
 * Load with 5 ns edges

@@ -5,11 +5,11 @@
 .include benches/fixture.spice
 
 * Regulator built from its blocks, opened at PG
-XBIAS ibias pd tail vgp srcn sense vout adpn vpump 0 nahlo_bias
-XBUF vref vrefb vrefb tail pd vpump 0 nahlo_refbuf
-XPAIR vrefb vout vgn vgp mirp mirn pd 0 nahlo_cgpair
-XMIRROR vpump mirp mirn mx vout vgn vrefb srcn sense adp adpn pd 0 nahlo_mirror
-XPASS vin py vout adp pd 0 nahlo_pass
+XBIAS ibias pd pdh tail vgp srcn sense vout adpn vpump 0 nahlo_bias
+XBUF vref vrefb vrefb tail pdh vpump 0 nahlo_refbuf
+XPAIR vrefb vout vgn vgp mirp mirn pdh 0 nahlo_cgpair
+XMIRROR vpump mirp mirn mx vout vgn vrefb srcn sense adp adpn pdh 0 nahlo_mirror
+XPASS vin py vout adp pdh 0 nahlo_pass
 
 * Injection between the mirror output (lx) and the pass gate (ly)
 Vix lx mx 0

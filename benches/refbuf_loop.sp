@@ -3,9 +3,9 @@
 .include benches/fixture.spice
 
 * Regulator built from its blocks, opened at the buffer's inverting input
-XBIAS ibias pd tail vgp srcn sense vout adpn vpump 0 nahlo_bias
-XBUF vref ly lx tail pd vpump 0 nahlo_refbuf
-XCORE vin vpump vout lx pd vgp srcn sense adpn 0 nahlo_core
+XBIAS ibias pd pdh tail vgp srcn sense vout adpn vpump 0 nahlo_bias
+XBUF vref ly lx tail pdh vpump 0 nahlo_refbuf
+XCORE vin vpump vout lx pdh vgp srcn sense adpn 0 nahlo_core
 
 * Voltage injection, exact because VFB is a gate; driven side on the plus terminal
 Vinj ly lx dc 0 ac 1

@@ -24,7 +24,7 @@ XMPF VGN SRCN VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=1 ad=5.8 as=5
 * Adaptive bias from the sense device
 * MPA1 adds Ipass/N to the MNR feed and MPA2 sends the same to the NMOS half in the bias.
 * L is 4 um because the two copies land 2 V apart, and their difference loads the buffer.
-XMPA ADP ADP VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ gm/ID 5.9 at 20 uA, the MNS current at 5 mA
+XMPA ADP ADP VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ gm/ID 5.9 at 20 uA, the MNS current at 5 mA and VIN 3.3 V
 XMPA1 VGN ADP VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ matches XMPA
 XMPA2 ADPN ADP VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ matches XMPA
 
@@ -33,7 +33,7 @@ XMPA2 ADPN ADP VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=5.8 as=
 * VREFB. The detector then carries 4 uA times exp(dV/nUt). MDET is a native 5 V device. A
 * thin-oxide device is not used, because VREFB and DETD rise past its 1.95 V rating when VIN is
 * absent or VOUT rises fast.
-XCC VOUT SENSE sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, 5 times the sense-node parasitics, 13 mV less droop at ff_hot than 2.5 pF
+XCC VOUT SENSE sky130_fd_pr__cap_mim_m3_1 w=45 l=55 $ 4.9 pF, 6 times the sense-node parasitics; 4 pF drooped 2 mV more at ff_hot with the 10 uA bleed
 XMDET DETD VREFB SENSE VSS sky130_fd_pr__nfet_05v0_nvt w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.7 ps=61.7 $ weak inversion to the 30 uA peak (0.6 uA/um), 9 mV less droop than a g5v0d10v5 device at ff_hot, w=100 gave 1.4 mV more
 XMDCAS DETC VGN DETD VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ takes the drop above DETD, small so TRIP stays light
 XMDSW TRIP EN DETC VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ opens the detector path in power-down

@@ -6,8 +6,8 @@
 XMNP1 VIN PG VOUT VSS sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=50 ad=145 as=150.8 pd=1014 ps=1055 $ gm/ID 14.8 at 5 mA (2.5 uA/um), Vgs step 203 mV from 105 uA at tt
 XMNP2 VIN PG VOUT VSS sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=50 ad=145 as=150.8 pd=1014 ps=1055 $ half of MNP, W/L 4000 in all
 
-* Sense device at 1/500 of the pass fingers
-XMNS ADP PG VOUT VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/500 of MNP, 10 uA at 5 mA and up to 23 uA at VIN 2.3 V, where MNP nears triode
+* Sense device at 1/286 of the pass width
+XMNS ADP PG VOUT VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 1/286 of MNP; at 1/500 a 5 MHz clocked load held VOUT 35 mV high, at 1/250 VIN 2.3 V took the quiescent current past 100 uA
 
 * Gate capacitor, sets the dominant pole
 * 20 pF gives f_u 0.65 MHz at tt and 0.50 MHz at ff, 0.3 times the light-load output pole, with Cgd/C_G 1/33

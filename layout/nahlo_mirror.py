@@ -28,7 +28,7 @@ BOOST = {
     "MTD": (1, 0.5, 1),
     "MFC": (0.7, 2, 1),
     "MDET": (10, 1, 5),         # native, w=50
-    "CC": (45, 45),             # MIM w and l
+    "CC": (45, 55),             # MIM w and l
 }
 
 GAP = 1.2           # diffusion to diffusion in a row

@@ -18,7 +18,7 @@ def main():
 
     # Draw the devices with Magic
     mnp = nfet("nahlo_pass_mnp", 20, 0.5, 50)              # half of MNP, 50 fingers of 20 um
-    mns = nfet("nahlo_pass_mns", 4, 0.5, 1)                # MNS, 1/500 of MNP
+    mns = nfet("nahlo_pass_mns", 7, 0.5, 1)                # MNS, 1/286 of MNP
     mpdn = nfet("nahlo_pass_mpdn", 10, 0.5, 1, gate="bottom")  # MPDN, gate below so its drain reaches the bar
 
     # Place MNP1, MNS, MNP2 and MPDN in one row, diffusion tops aligned

@@ -381,3 +381,18 @@ def rejection_db(freq, response, at):
     if np.any(magnitude == 0):
         raise MeasureError("the response is zero at some frequency")
     return float(np.interp(np.log10(at), np.log10(freq), -20 * np.log10(magnitude)))
+
+
+def worst_rejection_db(freq, response, low, high):
+    """Least -20 log10 |response| from low to high, and the frequency where it falls."""
+    if not low < high:
+        raise MeasureError(f"band {low:g} Hz to {high:g} Hz is empty")
+    freq = np.asarray(freq, dtype=float)
+    ends = [rejection_db(freq, response, low), rejection_db(freq, response, high)]
+
+    # Take the sweep points inside the band with both interpolated ends
+    inside = (freq > low) & (freq < high)
+    points = np.concatenate(([low], freq[inside], [high]))
+    values = np.concatenate(([ends[0]], -20 * np.log10(np.abs(np.asarray(response)[inside])), [ends[1]]))
+    index = int(np.argmin(values))
+    return float(values[index]), float(points[index])

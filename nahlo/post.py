@@ -169,6 +169,9 @@ def run_psrr(folder, args):
     vout = table.get("v(vout)", "complex")
     figures = [("vin_10k_db", measure.rejection_db(freq, vout, 1e4)),
                ("vin_1m_db", measure.rejection_db(freq, vout, 1e6))]
+    worst, where = measure.worst_rejection_db(freq, vout, args.band_low, args.band_high)
+    progress(args, f"worst rejection from VIN at the heavy load {worst:.2f} dB at {where:.4g} Hz")
+    figures.append(("vin_band_db", worst))
 
     # Measure VPUMP only where the deck swept it
     pump = folder / args.pump_file
@@ -178,6 +181,17 @@ def run_psrr(folder, args):
             table.get("frequency"), table.get("v(vout)", "complex"), 1e6)))
     else:
         progress(args, f"{pump} not found, so vpump_1m_db is not measured")
+
+    # Measure the light load's band only where the deck swept it
+    light = folder / args.light_file
+    if light.exists():
+        table = read_wrdata(light, "frequency")
+        worst, where = measure.worst_rejection_db(table.get("frequency"), table.get("v(vout)", "complex"),
+                                                  args.band_low, args.band_high)
+        progress(args, f"worst rejection from VIN at the light load {worst:.2f} dB at {where:.4g} Hz")
+        figures.append(("vin_band_50u_db", worst))
+    else:
+        progress(args, f"{light} not found, so vin_band_50u_db is not measured")
     return figures
 
 
@@ -223,6 +237,9 @@ def build_parser():
 
     sub = bench("psrr", run_psrr, "rejection from VIN and VPUMP")
     sub.add_argument("--pump-file", default="psrr_pump.txt", help="VPUMP data file name")
+    sub.add_argument("--light-file", default="psrr_50u.txt", help="VIN data file name at the light load")
+    sub.add_argument("--band-low", type=float, default=1e6, help="lowest frequency of the band (Hz)")
+    sub.add_argument("--band-high", type=float, default=10e6, help="highest frequency of the band (Hz)")
     return parser
 
 

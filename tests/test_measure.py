@@ -376,3 +376,34 @@ def test_rejection_interpolates_in_log_frequency():
     # Check a sparse sweep of a 20 dB/decade response, exact only in log frequency
     sparse = 10 ** (0.5 + np.arange(8.0))
     assert measure.rejection_db(sparse, 1e-9j * sparse, 1e4) == pytest.approx(100.0, abs=1e-9)
+
+
+def test_worst_rejection_in_a_band():
+    freq = np.logspace(2, 8, 121)
+
+    # Check a response that falls through the band: the worst is at the top edge
+    rising = 0.001 * (1 + 1j * freq / 1e6)
+    worst, where = measure.worst_rejection_db(freq, rising, 1e6, 10e6)
+    assert worst == pytest.approx(-20 * math.log10(0.001 * abs(1 + 10j)), abs=0.05)
+    assert where == pytest.approx(10e6)
+
+    # Check the opposite order: the worst is at the bottom edge
+    falling = 0.001 / (1 + 1j * freq / 1e5)
+    worst, where = measure.worst_rejection_db(freq, falling, 1e6, 10e6)
+    assert worst == pytest.approx(-20 * math.log10(0.001 / abs(1 + 10j)), abs=0.05)
+    assert where == pytest.approx(1e6)
+
+    # Check a resonant peak of the response inside the band, 20 dB above its floor
+    dense = np.logspace(2, 8, 601)
+    peak = 0.001 * (1 + 9 / (1 + ((dense - 3e6) / 5e5) ** 2))
+    worst, where = measure.worst_rejection_db(dense, peak, 1e6, 10e6)
+    assert worst == pytest.approx(40.0, abs=0.2)
+    assert where == pytest.approx(3e6, rel=0.05)
+
+
+def test_worst_rejection_fails_outside_the_sweep_or_on_an_empty_band():
+    freq = np.logspace(2, 6.5, 46)
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        measure.worst_rejection_db(freq, 0.01 + 0j * freq, 1e6, 10e6)
+    with pytest.raises(MeasureError, match="empty"):
+        measure.worst_rejection_db(freq, 0.01 + 0j * freq, 2e6, 1e6)

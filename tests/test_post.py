@@ -299,7 +299,8 @@ def test_psrr(tmp_path, capsys):
     code, out, err = run(capsys, "psrr", "--dir", tmp_path)
     assert code == 0, err
     printed = dict(figures(out))
-    assert list(printed) == ["vin_10k_db", "vin_1m_db"]
+    assert list(printed) == ["vin_10k_db", "vin_1m_db", "vin_band_db"]
+    assert printed["vin_band_db"] == pytest.approx(-20 * math.log10(0.005 * abs(1 + 100j)), abs=0.05)
     assert printed["vin_10k_db"] == pytest.approx(-20 * math.log10(0.005 * abs(1 + 0.1j)), abs=0.05)
     assert printed["vin_1m_db"] == pytest.approx(-20 * math.log10(0.005 * abs(1 + 10j)), abs=0.1)
     assert "psrr_pump.txt not found" in err
@@ -310,6 +311,22 @@ def test_psrr(tmp_path, capsys):
     assert code == 0, err
     assert dict(figures(out))["vpump_1m_db"] == pytest.approx(-20 * math.log10(0.2 * abs(1 + 0.1j)),
                                                              abs=0.05)
+    assert "psrr_50u.txt not found" in err
+
+    # Give the light load a flat 0.1 response, 20 dB
+    write_wrdata(tmp_path / "psrr_50u.txt", "frequency", {"frequency": freq, "v(vout)": 0.1 + 0j * freq})
+    code, out, err = run(capsys, "psrr", "--dir", tmp_path)
+    assert code == 0, err
+    assert dict(figures(out))["vin_band_50u_db"] == pytest.approx(20.0, abs=1e-6)
+
+
+def test_psrr_garbled_light_load_file_fails(tmp_path, capsys):
+    freq = np.logspace(0.1, 8.1, 81)
+    write_wrdata(tmp_path / "psrr.txt", "frequency",
+                 {"frequency": freq, "v(vout)": 0.005 * (1 + 1j * freq / 100e3)})
+    (tmp_path / "psrr_50u.txt").write_text("frequency v(vout) v(vout)\n1e3 0.1 nan\n")
+    code, out, err = run(capsys, "psrr", "--dir", tmp_path)
+    assert code != 0 and out == ""
 
 
 def test_psrr_outside_the_sweep_fails(tmp_path, capsys):

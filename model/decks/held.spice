@@ -8,11 +8,11 @@ Vbsup bsup 0 5
 Iibias bsup ibias 20u
 
 * Regulator blocks, PG and VOUT held at the rest point
-XBIAS ibias pd tail vgp srcn sense vout adpn vpump 0 nahlo_bias
-XBUF vref vrefb vrefb tail pd vpump 0 nahlo_refbuf
-XPAIR vrefb vout vgn vgp mirp mirn pd 0 nahlo_cgpair
-XMIRROR vpump mirp mirn pg vout vgn vrefb srcn sense adp adpn pd 0 nahlo_mirror
-XPASS vin pg vout adpp pd 0 nahlo_pass
+XBIAS ibias pd pdh tail vgp srcn sense vout adpn vpump 0 nahlo_bias
+XBUF vref vrefb vrefb tail pdh vpump 0 nahlo_refbuf
+XPAIR vrefb vout vgn vgp mirp mirn pdh 0 nahlo_cgpair
+XMIRROR vpump mirp mirn pg vout vgn vrefb srcn sense adp adpn pdh 0 nahlo_mirror
+XPASS vin pg vout adpp pdh 0 nahlo_pass
 
 * Adaptive bias held at rest
 * It follows the pass current within a few hundred ns, and in that time it doubles the drive

@@ -8,11 +8,11 @@ Vbsup bsup 0 5
 Iibias bsup ibias 20u
 
 * Regulator built from its blocks
-XBIAS ibias pd tail vgp srcn sense vout adpn vpump 0 nahlo_bias
-XBUF vref vrefb vrefb tail pd vpump 0 nahlo_refbuf
-XPAIR vrefb vout vgn vgp mirp mirn pd 0 nahlo_cgpair
-XMIRROR vpump mirp mirn pg vout vgn vrefb srcn sense adp adpn pd 0 nahlo_mirror
-XPASS vin pg vout adpp pd 0 nahlo_pass
+XBIAS ibias pd pdh tail vgp srcn sense vout adpn vpump 0 nahlo_bias
+XBUF vref vrefb vrefb tail pdh vpump 0 nahlo_refbuf
+XPAIR vrefb vout vgn vgp mirp mirn pdh 0 nahlo_cgpair
+XMIRROR vpump mirp mirn pg vout vgn vrefb srcn sense adp adpn pdh 0 nahlo_mirror
+XPASS vin pg vout adpp pdh 0 nahlo_pass
 
 * Sense-device current, for the drive bench
 Vadp adp adpp 0
