@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 BLOCKS := nahlo_pass nahlo_cgpair nahlo_mirror
 
-.PHONY: all deps sizing layout demo model unit signoff test crossings plots clean
+.PHONY: all deps sizing layout demo model unit signoff test crossings events plots clean
 
 all: sizing
 
@@ -57,6 +57,10 @@ test: unit signoff
 # Run each block's shortest bench at the crossings of the ranges, outside CI
 crossings: layout
 	bash tools/crossings.sh
+
+# Run the restart and VPUMP-dip testbenches at the three corners, outside CI
+events: layout
+	signoff run events/nahlo_events.toml
 
 # Draw the datasheet plots from the last sign-off run, named by RUN, or only those listed in PLOTS
 # The layout picture needs the system Python, as the environment has no klayout module

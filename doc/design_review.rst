@@ -151,7 +151,7 @@ The boost as first drawn was reviewed by a reviewer who had only the specificati
      - Bursts of 50 uA to 5 mA steps at 5 and 10 MHz raise the mean VOUT by 25 to 33 mV at ff_hot, with peaks up to 1.953 V, because each step leaves about 4 pC in PG that only MNO removes.
      - Minor
      - None yet. A release-side detector that pulls PG down was suggested and not tried, and narrowing MBST to 30 um left the mean at 1.833 V. The peaks stay within the 200 mV of the overshoot row.
-     - Not covered by a row. Rows ``overshoot`` and ``droop_after_release`` hold the peaks of single steps. Row ``model_burst_droop`` holds the model's droop under bursts of a 50 to 100 MHz clock, but no row holds the mean VOUT under bursts.
+     - Fixed later as E2. Rows ``clocked_mean_error``, ``clocked_droop`` and ``clocked_peak`` hold the mean, droop and peak under a clocked load from 1 to 25 MHz.
    * - B5
      - PD asserted during a 5 mA step drove SENSE to -0.32 V at tt and -0.34 V at ff_hot, because the 1 um clamp XMSCL could not hold it against the fall of VOUT through CC.
      - Minor
@@ -265,5 +265,60 @@ The Verilog-A model was built against the transistor load step at each corner, a
    * - P1
      - The datasheet's new curve of the rejection from VIN at 50 uA shows 21.8 dB at 1 MHz at ff_hot, VIN 2.3 V, under the 25 dB that the specification asks at 5 mA.
      - Minor
-     - None. The specification holds the rejection at 5 mA, where it is 35.9 dB or more. The datasheet gives the 50 uA figures.
-     - No row.
+     - None at first. The specification holds the rejection at 5 mA, where it is 35.9 dB or more. The datasheet gives the 50 uA figures. Taken up again as E3.
+     - Row ``psrr_vin_band_50u`` (E3), unmet and pending.
+
+Review of the drawn core
+------------------------
+
+The regulator with its core drawn and extracted was run in scratch copies with cases that no testbench held: PD at the edges of its logic levels, clocked loads, short pulses, supply dips and rejection from 1 to 10 MHz (E1 to E5). The gate drive that fixed E1 and E2 was then reviewed by a reviewer who had only the specification and a description of the change, and who ran 48 scratch simulations of the schematic (G1 to G3). Figures of failing cases are from those runs. Figures of fixes are from ``signoff sim`` of the named testbench on the circuit of commit b36af04, with the core extracted, unless a figure says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - With PD at 0.4 V, the highest valid low, XMENN leaked as much as MENP at ff_hot, so EN rested at 2.70 V, the boost gave part of its charge and the step drooped 206 mV. The other clamps moved the output at rest by about -11 mV.
+     - Serious
+     - A PD receiver in ``nahlo_bias``: XMRXN against a 1 uA bias copy, then an inverter on VPUMP, gives PDH, which swings from VSS to VPUMP and drives every clamp. The bias stop XMPDB stays on the raw PD. The step with PD at 0.4 V droops 172.7 mV at ff_hot, VIN 3.6 V, against 172.4 mV with PD at 0 V (``doc/notes/pd-logic-level.md``).
+     - Rows ``droop_pd_low`` (PD at 0.4 V), ``powerdown_vout_pd_min``, ``powerdown_vin_current_pd_min`` and ``powerdown_vpump_current_pd_min`` (PD at 1.6 V), at every corner.
+   * - E2
+     - A load clocked between 50 uA and 5 mA held the mean VOUT up to 33.9 mV above 1.8 V at ff_hot, VIN 3.6 V, 5 MHz, because after each release only MNO, at a few microamps, took the gate back down.
+     - Serious
+     - The sense device MNS went from 1/500 to 1/286 of MNP, so MPC keeps a larger bias through the release and MNO empties PG faster. The bleed fell from 22 to 10 uA to hold the quiescent current (G1), and CC went from 4.0 to 4.9 pF to hold the droop. Three release-side detectors were tried first and dropped (``doc/notes/clocked-load-rectification.md``). The 5 MHz mean at ff_hot is 19.6 mV.
+     - Rows ``clocked_mean_error`` (within 30 mV), ``clocked_droop`` and ``clocked_peak`` (at most 200 mV) at 1, 2.5, 5, 10 and 25 MHz at every corner, and ``clocked_mean_error`` at 5 MHz in the crossings.
+   * - E3
+     - The rejection from VIN fell to 19.8 dB at 10 MHz at 5 mA, and was 21.7 dB at 1 MHz at 50 uA (ff_hot, VIN 2.3 V), while the converter that feeds VIN switches at 1 to 3 MHz.
+     - Minor
+     - Not fixed. Above the loop's crossover the drain conductance of MNP at 0.5 V of VIN headroom sets the rejection. A larger C_G, a longer MNP, and a longer MNP with a wider MNS were tried. Only the last met 25 dB, at the cost of the droop margin or of settling over 200 ns (``doc/notes/psrr-band.md`` and its three attempt records). The worst of the band is 21.5 dB at 5 mA and 22.6 dB at 50 uA.
+     - Rows ``psrr_vin_band`` and ``psrr_vin_band_50u``, unmet and pending with three recorded attempts.
+   * - E4
+     - 5 mA pulses with flat tops of 10 to 100 ns overshot 128 to 132 mV at ff_hot, against 109 mV after a settled release.
+     - Minor
+     - None needed. The overshoot stays well under 200 mV.
+     - Row ``pulse_overshoot`` (flat tops of 10, 30 and 100 ns) at every corner.
+   * - E5
+     - A 100 ns PD pulse at ff_hot with 50 uA pulled VOUT to 0.28 V and it came back within 18 mV after 8.4 us. A 1 V VPUMP dip with 50 ns edges moved VOUT by -49 and +46 mV at 5 mA.
+     - Minor
+     - None. A PD pulse is a full restart, now with every clamp driven to VPUMP, and the datasheet states both responses.
+     - Rows ``restart``, ``vpump_dip_low`` and ``vpump_dip_high`` of ``events/nahlo_events.toml``, run outside CI by ``make events``.
+   * - G1
+     - The larger adaptive bias raised MNX's rest current most at low VIN, because MNS's drain at ADP sits far above MNP's. With MNS at 1/250 and a 16 uA bleed, the quiescent current at tt was 88.6 uA at VIN 3.3 V but 105.4 uA at VIN 2.3 V (schematic).
+     - Serious
+     - MNS at 1/286 and the bleed at 10 uA. The quiescent current at tt is 81.1 uA at VIN 3.3 V and 95.7 uA at VIN 2.3 V.
+     - Row ``quiescent_vin_range`` (tt, VIN 2.3 and 3.6 V), beside the locked row ``quiescent`` at VIN 3.3 V.
+   * - G2
+     - With MNS at 1/250, the two adaptive copies into VREFB differ by about 1 uA at 5 mA and ff_hot, VIN 2.3 V, so the step kicked VREFB 21 mV and VOUT settled in 166 ns. Four mismatch samples gave 155 to 183 ns, and MPA2 made 1.25% wider than MPA1 gave 234 ns (schematic).
+     - Minor
+     - MNS at 1/286 gives 147 ns there. The copies are not cascoded, so the settling at low VIN and ff_hot has the least margin of the design.
+     - Row ``settle`` at VIN 2.3 and 3.6 V at every corner. No row holds the settling over mismatch, because ten more extracted load steps would take CI past its budget.
+   * - G3
+     - VPUMP edges of 1 V in 2 to 10 ns at 5 mA move VOUT by -42 to +39 mV through VREFB, because the buffer runs on VPUMP (ss_cold and ff_hot, schematic).
+     - Minor
+     - None. The move is well inside the droop row, and it predates the change.
+     - Rows ``vpump_dip_low`` and ``vpump_dip_high`` of ``events/nahlo_events.toml`` for 50 ns edges.

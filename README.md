@@ -2,7 +2,11 @@
 
 Nahlo is a capacitor-free 1.8 V linear regulator for the digital core of a power-management chip in SKY130. An NMOS source follower drives the output, and its gate is charged by a common-gate error stage whose input devices have their sources at the buffered reference and at the output. The error stage is folded through PMOS mirrors on VPUMP, which sits above VIN. A drop at the output raises the current of the output-side common-gate device far beyond its bias, and the mirror carries that current to the pass gate. A complementary PMOS half does the same for a rise of the output, so the gate is also discharged quickly, and a copy of its current (MNX) sinks the output, which the follower cannot do. There is no Miller capacitor and no external capacitor. The output carries 200 pF of on-chip MIM decoupling.
 
-The loop alone cannot move the pass gate within the first 15 ns of a 5 ns load edge, so a droop boost acts outside it. A 4 pF MIM capacitor couples the output onto a sense node that a native 5 V NMOS detector holds one Vgs under the buffered reference. A fast fall of the output raises the detector current exponentially. Once it exceeds a feed of twice its rest current, the trip node falls and a PMOS mirror with a gain of 40 charges the pass gate from VPUMP with up to about 1 mA for a few nanoseconds. At rest and on a rising output the boost is off, so the loop's gain, phase margin and DC error are those of the loop alone.
+The loop alone cannot move the pass gate within the first 15 ns of a 5 ns load edge, so a droop boost acts outside it. A 4.9 pF MIM capacitor couples the output onto a sense node that a native 5 V NMOS detector holds one Vgs under the buffered reference. A fast fall of the output raises the detector current exponentially. Once it exceeds a feed of twice its rest current, the trip node falls and a PMOS mirror with a gain of 40 charges the pass gate from VPUMP with up to about 1 mA for a few nanoseconds. At rest and on a rising output the boost is off, so the loop's gain, phase margin and DC error are those of the loop alone.
+
+The sense device MNS carries 1/286 of the pass current into both replica branches. The gate hold capacitors on VGN and VGP keep that bias through a release, so MNO takes the gate back down quickly and a clocked load does not lift the mean output.
+
+PD comes from 1.8 V logic. A receiver in the bias block compares it with a 1 uA bias copy and turns it into PDH, which swings from VSS to VPUMP and drives every clamp, so a valid low of up to 0.4 V leaves the clamps fully off.
 
 The pass device and the mirrors use 5 V devices (g5v0d10v5, and the native nfet_05v0_nvt for the boost's detector), because the pass gate sits above the 1.8 V oxide rating. No thin-oxide device is used. VPUMP comes from the chip's 5 V domain.
 
@@ -16,23 +20,24 @@ The regulator needs no clocked logic, so the project has no logic, logic testben
                                       +-- MPR (diode) --VGP-- MPC --+   ^
  IBIAS --> [nahlo_bias] --> tail, sinks, bleed   MIRP    MIRN           |
    20 uA    self-cascode NMOS mirror               |       |            |
+ PD ------> receiver --> PDH to every clamp         |       |            |
                             [nahlo_mirror] MPD/MPO on VPUMP --> PG --> [nahlo_pass] MNP --> VOUT
-                                           MND/MNO to VSS  <--- PG     C_G, MNS (1:500), PD pull-down
+                                           MND/MNO to VSS  <--- PG     C_G, MNS (1:286), PD pull-down
                                            MNX (copy of MND) sinks VOUT
                                            MPA <-- MNS drain: adaptive bias into MNR and MPR
                                            droop boost:
- VOUT --CC 4p-- SENSE --MDET (gate VREFB)--MDCAS--MDSW-- TRIP --MTD (diode)
+ VOUT --CC 4.9p- SENSE --MDET (gate VREFB)--MDCAS--MDSW-- TRIP --MTD (diode)
                   |  4 uA sink in [nahlo_bias]          ^  |
                                  MFEED 8 uA --MFC 60k --+  +--MBST (40x)--> PG
 ```
 
 | Block | File | Contents |
 |---|---|---|
-| Bias | `cells/nahlo_bias.spice` | Self-cascode NMOS mirror fed by 20 uA: buffer tail (20 uA), MPR sink (2 uA), MNR feed sink (2 uA), boost sense sink (4 uA), output bleed (25 uA), adaptive-bias copy into the MPR sink |
+| Bias | `cells/nahlo_bias.spice` | Self-cascode NMOS mirror fed by 20 uA: buffer tail (20 uA), MPR sink (2 uA), MNR feed sink (2 uA), boost sense sink (4 uA), output bleed (10 uA), adaptive-bias copy into the MPR sink, and the PD receiver that gives PDH |
 | Reference buffer | `cells/nahlo_refbuf.spice` | Five-transistor OTA in unity gain, long channels, 20 pF on VREFB |
 | Input pair | `cells/nahlo_cgpair.spice` | MNR/MNC and MPR/MPC common-gate pair, PD clamps on VGN and VGP |
 | Mirrors | `cells/nahlo_mirror.spice` | PMOS and NMOS fold mirrors, output sink MNX (a copy of MPC into VOUT), MNR feed, adaptive-bias mirror MPA, droop boost (CC, detector MDET, feed MFEED, trip diode MTD, boost device MBST, enable EN) |
-| Pass device | `cells/nahlo_pass.spice` | MNP (W/L 4000), sense device MNS, 20 pF gate capacitor C_G, PD pull-down |
+| Pass device | `cells/nahlo_pass.spice` | MNP (W/L 4000), sense device MNS at 1/286, 20 pF gate capacitor C_G, PD pull-down |
 | Core | `cells/nahlo_core.spice` | Input pair, mirrors and pass device, the three drawn blocks |
 | Top | `cells/nahlo.spice` | Core, bias and buffer |
 
@@ -94,19 +99,19 @@ Run the tests (unit tests of the scripts, the device sweep and sizing, the block
 make test
 ```
 
-`make test` takes about 20 minutes on 8 cores, most of it in the extracted core's simulations. `.ci/run` installs `make` and `python3-venv` with apt and calls `make test`. It passes with an empty HOME and the PATH `/usr/local/bin:/usr/bin:/bin`. `make sizing` alone sweeps the devices into `build/gmid/` and prints each device's width and the loop budget. After a sign-off run, `make plots RUN="..."` redraws the datasheet curves under `doc/img/` from its waveforms, printing the run's name under each, and `make crossings` runs the shortest benches at the crossings of the ranges and rewrites `doc/crossings.md`; neither is part of CI.
+`make test` takes about 20 minutes on 8 cores, most of it in the extracted core's simulations. `.ci/run` installs `make` and `python3-venv` with apt and calls `make test`. It passes with an empty HOME and the PATH `/usr/local/bin:/usr/bin:/bin`. `make sizing` alone sweeps the devices into `build/gmid/` and prints each device's width and the loop budget. After a sign-off run, `make plots RUN="..."` redraws the datasheet curves under `doc/img/` from its waveforms, printing the run's name under each, `make crossings` runs the shortest benches at the crossings of the ranges and rewrites `doc/crossings.md`, and `make events` runs the restart after a short PD pulse and the VPUMP dip (`events/nahlo_events.toml`) at the three corners. None of these is part of CI.
 
 ## Benches
 
-Every bench is a plain ngspice deck under `benches/`. It feeds VIN and VPUMP through 1 ohm, VREF through 10 kohm, PD through 1 kohm with 1 ns edges and IBIAS from its own source, and loads VOUT with 200 pF of cap_mim_m3_1 and a current source with 5 ns edges (`benches/fixture.spice`). Where a figure needs a waveform, the deck writes it to its run folder and `python3 -m nahlo.post BENCH` measures it, failing on a missing or unsettled event.
+Every bench is a plain ngspice deck under `benches/`. It feeds VIN and VPUMP through 1 ohm, VREF through 10 kohm, PD through 1 kohm with 1 ns edges and IBIAS from its own source, and loads VOUT with 200 pF of cap_mim_m3_1 and a current source with 5 ns edges (`benches/fixture.spice`). Where a figure needs a waveform, the deck writes it to its run folder and `python3 -m nahlo.post BENCH` measures it, failing on a missing or unsettled event. The decks that measure in ngspice itself are tested on synthetic outputs with known answers in `tests/test_benches.py`.
 
 | Bench | Figures |
 |---|---|
-| `load_step` | droop, settling, overshoot and recovery of a 50 uA to 5 mA step and back |
+| `load_step` | droop, settling, overshoot and recovery of a 50 uA to 5 mA step and back, with PD at 0 V or at `pdlow` |
 | `load_burst` | worst droop of a 5 mA step 50 ns, 200 ns, 500 ns, 1 us and 2 us after a release |
 | `dc` | DC error at 50 uA, 500 uA, 2 mA and 5 mA |
 | `offset` | DC error at 50 uA of one mismatch sample (30 fixed seeds at tt) |
-| `psrr` | rejection from VIN at 10 kHz and 1 MHz, from VPUMP at 1 MHz, at 5 mA (it also writes the rejection from VIN at 50 uA for the datasheet, which no row judges) |
+| `psrr` | rejection from VIN at 10 kHz and 1 MHz, from VPUMP at 1 MHz, at 5 mA, and the worst rejection from VIN from 1 to 10 MHz at 5 mA and at 50 uA |
 | `dropout` | VOUT with VIN at 2.05 V and 5 mA |
 | `loop` | phase margin by double injection at PG, at 50 uA, 500 uA and 5 mA |
 | `refbuf_loop` | buffer phase margin by voltage injection at its inverting input, loaded by the core |
@@ -114,6 +119,11 @@ Every bench is a plain ngspice deck under `benches/`. It feeds VIN and VPUMP thr
 | `function` | power-down, release, load steps and power-down again: error in each settled phase, start-up time and overshoot, VOUT and supply currents in power-down |
 | `load_sizes` | droop of a step from 50 uA to 0.5, 1 and 2 mA |
 | `pd_entry` | charge drawn from VIN and VPUMP in the first 200 ns after PD rises, with a 50 uA load |
+| `pd_high` | VOUT and the VIN and VPUMP currents with PD held at 1.6 V, its lowest valid high |
+| `clocked` | mean error against 1.8 V over the whole periods of the last 3 us, droop and peak, of a load clocked between 50 uA and 5 mA at `fclk` (50% duty, 5 ns edges) |
+| `load_pulse` | overshoot after 5 mA pulses with flat tops of 10, 30 and 100 ns |
+| `pd_pulse` | return within 18 mV after a 100 ns PD pulse at 50 uA (`make events`) |
+| `vpump_dip` | fall and rise of VOUT in a 1 V, 500 ns VPUMP dip with 50 ns edges at 5 mA (`make events`) |
 | `pass_pg_cap` | capacitance at PG of the pass block alone (`signoff/nahlo_pass.toml`) |
 | `cgpair_ratio` | current ratio of MNC to MNR and of MPC to MPR at rest (`signoff/nahlo_cgpair.toml`) |
 | `mirror_ratio` | ratio of MPO to MPD at 100 uA (`signoff/nahlo_mirror.toml`) |
@@ -141,7 +151,7 @@ The core's three leaf blocks, `nahlo_pass`, `nahlo_cgpair` and `nahlo_mirror`, a
 |---|---|---|---|
 | `nahlo_pass` | 97.6 x 154.5 um | `pg_capacitance`, 18 to 28 pF | `doc/img/nahlo_pass_layout.png` |
 | `nahlo_cgpair` | 179.2 x 154.4 um | `ratio_n` and `ratio_p`, 0.995 to 1.005 | `doc/img/nahlo_cgpair_layout.png` |
-| `nahlo_mirror` | 68.6 x 114.4 um | `fold_mirror_ratio`, 0.98 to 1.14 | `doc/img/nahlo_mirror_layout.png` |
+| `nahlo_mirror` | 68.6 x 124.4 um | `fold_mirror_ratio`, 0.98 to 1.14 | `doc/img/nahlo_mirror_layout.png` |
 
 The input pair is drawn common-centroid (ABBA, with dummies at the ends), and the fold mirrors as interleaved matched pairs. The sense device MNS sits in the pass array. The boost's trip node TRIP is drawn short, and its extracted wiring adds 7.9 fF.
 

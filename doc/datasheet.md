@@ -26,7 +26,7 @@ The circuit and layout did not change between ef7c3c6 and 1eb20b3, and every tra
 | VOUT | output | 1.80 V, 50 uA to 5 mA | Regulated core supply, 200 pF of MIM on chip |
 | VREF | input | 1.80 V behind 10 kohm | Reference from the bandgap |
 | IBIAS | input | 20 uA into the pin | Bias current |
-| PD | input | low at most 0.4 V, high at least 1.6 V | Power-down, active high |
+| PD | input | low at most 0.4 V, high at least 1.6 V | Power-down, active high, from 1.8 V logic |
 
 ## Operating conditions
 
@@ -39,6 +39,8 @@ The circuit and layout did not change between ef7c3c6 and 1eb20b3, and every tra
 | PD | High until VIN is valid |
 
 PD must stay high until VIN is valid, because a loop that starts on a low VIN drives PG to the top of VPUMP while VOUT is still near 0 V. The load must never fall below 50 uA, because the loop is compensated for the output pole at that current.
+
+PD is guaranteed to be read as low up to 0.4 V and as high from 1.6 V, at every corner. A receiver in the bias block compares PD with a 1 uA bias copy, and its output PDH, which swings from VSS to VPUMP, drives every clamp. PD draws no current but the leakage of one small gate, so you can drive it straight from a 1.8 V logic output. Levels between 0.4 and 1.6 V are not characterised.
 
 ## Operation
 

@@ -104,8 +104,8 @@ The block is 179.2 um by 154.4 um. The picture is in `doc/img/nahlo_cgpair_layou
 
 The NMOS row holds MNX, the NMOS fold mirror, MENN with MSCL, and MDSW with MDCAS, all with their gates up and their sources tied to the tap ring below. The fold mirrors are single devices of 22 fingers. Their drains alternate between the two halves in the order ABBAABBAAB, and the end fingers are dummies with their gates tied to the rail. The PMOS devices share one n-well inside an n-tap ring. The first PMOS row holds MPD and MPO above the NMOS mirror, then MBST, MTD and MFC, with their gates down. The second row holds MPA, MPB with MPF, MENP and MFEED, with their gates up. The rail between the rows carries its own n-tap, because the ring alone leaves the middle of the rows more than 15 um from a well tap (LU.3).
 
-TRIP stays on met1 and one met2 riser. The gate bar of MBST also takes MTD's gate and drain, a met1 jumper above MTD reaches MFC's drain, and the riser comes up from MDSW's drain just below. The native MDET sits in its own tap ring to the right of the NMOS ring, and one hvi rectangle covers both rings. CC is a single 45 um MIM unit under the NMOS row. Its top plate takes VOUT on met4 and its bottom plate takes SENSE on met3.
+TRIP stays on met1 and one met2 riser. The gate bar of MBST also takes MTD's gate and drain, a met1 jumper above MTD reaches MFC's drain, and the riser comes up from MDSW's drain just below. The native MDET sits in its own tap ring to the right of the NMOS ring, and one hvi rectangle covers both rings. CC is a single MIM unit of 45 by 55 um under the NMOS row. Its top plate takes VOUT on met4 and its bottom plate takes SENSE on met3.
 
-The block is 68.6 um by 114.4 um. The picture is in `doc/img/nahlo_mirror_layout.png`.
+The block is 68.6 um by 124.4 um. The picture is in `doc/img/nahlo_mirror_layout.png`.
 
 ![nahlo_mirror](../doc/img/nahlo_mirror_layout.png)
