@@ -50,13 +50,13 @@ echo "== writing $doc"
 
 This file is written by \`tools/crossings.sh\`, which ran \`signoff run $config\` on $source. Every figure below comes from the core (\`nahlo_pass\`, \`nahlo_cgpair\` and \`nahlo_mirror\`) extracted from its layout for capacitance, with the bias and the reference buffer from their schematics. None comes from the model. The status column says "on the schematic" for every transistor-level run, extracted or not.
 
-The shortest testbench of each block (\`dc\`, \`refbuf_loop\`, \`loop\`, \`load_step\` and \`function\`) and the clocked load at 5 MHz (\`clocked\`) were run once at the crossings of the specified ranges that the CI corners do not reach. The \`offset\`, \`psrr\`, \`dropout\`, \`iq\` and \`load_burst\` testbenches were not run at these corners. Rows that name a VIN range run at VIN 2.3 and 3.6 V at every corner but ff_hot_low_vin, which runs at 2.05 V alone. The corners ss_cold_low_rc and ff_hot_high_rc put the resistors and capacitors of the kit at the opposite extreme to the transistors.
+The shortest testbench of each block (\`dc\`, \`refbuf_loop\`, \`loop\`, \`load_step\` and \`function\`) and the clocked load at 5 MHz (\`clocked\`, at VIN 2.3 and 3.6 V) were run once at the crossings of the specified ranges that the CI corners do not reach. The \`offset\`, \`psrr\`, \`dropout\`, \`iq\` and \`load_burst\` testbenches were not run at these corners. Rows that name a VIN range run at VIN 2.3 and 3.6 V at every corner but ff_hot_low_vin, which runs at 2.05 V alone. The corners ss_cold_low_rc and ff_hot_high_rc put the resistors and capacitors of the kit at the opposite extreme to the transistors.
 
 | Corner | Process | VIN (V) | VPUMP (V) | Temperature (C) | R and C |
 |---|---|---|---|---|---|
 $corners
 
-The verdict of the run was $verdict (exit status $status). These corners are outside CI and have no pending list, so every missed row fails the run. The design notes under \`doc/notes/\` give the cause of each miss.
+The verdict of the run was $verdict (exit status $status). These corners are outside CI. A missed row fails the run unless \`signoff/pending\` lists it under \`nahlo_crossings\`. The design notes under \`doc/notes/\` give the cause of each miss.
 
 ## Results
 

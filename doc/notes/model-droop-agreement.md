@@ -33,6 +33,10 @@ The run on commit f323629 failed at ss_cold, where the fit of the mirror pole at
 
 The model's operating point did not converge, with a singular matrix at VOUT, because the tables held their end values, so at the first iteration (VOUT at 0 V) nothing in the model had a conductance at VOUT. The tables now continue past their ends in a straight line.
 
+## Operating point at ff_hot after the adaptive-bias change
+
+With MNS at 1/286 of MNP the `model` bench failed at ff_hot on commit b36af04 (`signoff sim signoff/nahlo.toml model`). The model's first Newton step for the operating point of `model_step.sp` found a singular matrix at its internal PG node, and ngspice reached the right point only by gmin stepping. The bench counts any line with "singular" as a failure, so no model row was measured there. tt and ss_cold passed, with the droop within -0.3% and -3.3% of the transistors. The step and burst decks of the model now set `.nodeset v(vout)={vout_rest}`, so the first iteration starts at the rest output, where the pass device and the tables have their working conductances, and the operating point converges directly.
+
 ## Choice of the model fault
 
 The first candidate for the fault that moves a model figure drew the sense sink with one unit finger instead of four. At ff_hot it raised the transistors' droop to 208.8 mV, but the model's burst droop only to 190.5 mV, under the 200 mV limit, so it was not planted. The planted fault takes the sink's gates from PD (`tests/faults/sense_sink_gate_on_pd.patch`). At first it was aimed at the row `model_burst_droop`. With it the slow, cold corner's boost still reached 10 uA, 295 mV into the SENSE sweep, where the boost line could not be fitted, so the bench failed there and signoff did not count the catch. The bench now treats a boost that needs more than 200 mV of SENSE drop as none, and the fault is aimed at the own row `model_boost_peak`. In the run on commit 1eb20b3 it gave, at ff_hot, a peak boost current of 0 against the row's 500 uA, a burst droop of 218.1 mV, and a model droop of 230.3 mV against 231.7 mV for the transistors.
