@@ -18,7 +18,7 @@ Bload vload 0 I = v(iset)*(1 - exp(-max(v(vload), 0)/0.05))
 .control
 set num_threads=1
 save v(vout) v(vref) v(pd) i(vvin) i(vvpump) i(vsense)
-tran 2n 50u
+tran 10n 50u
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt v(vout) v(vref) v(pd) i(vvin) i(vvpump) i(vsense)

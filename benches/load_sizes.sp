@@ -4,22 +4,24 @@
 .include benches/fixture.spice
 XDUT vin vpump 0 vout vref ibias pd nahlo
 
-Vpd pd_s 0 0
+* Power-down held low, at 0 V unless pdlow is given
+.param pdlow = 0
+Vpd pd_s 0 {pdlow}
 Rpd pd_s pd 1k
 
 * Step from 50 uA to istep with a 5 ns edge
 .param istep = 5m
 Vsense vout vload 0
-Iload vload 0 pwl(0 50u 5u 50u 5.005u {istep} 7u {istep})
+Iload vload 0 pwl(0 50u 2u 50u 2.005u {istep} 4u {istep})
 
 .control
 set num_threads=1
 save v(vout)
-tran 0.5n 7u
+tran 2n 4u
 
 * Take the droop against the level just before the edge
-meas tran before avg v(vout) from=4.98u to=5u
-meas tran lowest min v(vout) from=5u to=7u
+meas tran before avg v(vout) from=1.98u to=2u
+meas tran lowest min v(vout) from=2u to=4u
 let droop_mv = 1000*(before - lowest)
 echo "droop_mv = $&droop_mv"
 .endc

@@ -4,19 +4,18 @@
 .include benches/fixture.spice
 XDUT vin vpump 0 vout vref ibias pd nahlo
 
-* Power-down held low, at 0 V unless pdlow is given
-.param pdlow = 0
-Vpd pd_s 0 {pdlow}
+* Power-down held low
+Vpd pd_s 0 0
 Rpd pd_s pd 1k
 
 * Load with 5 ns edges
 Vsense vout vload 0
-Iload vload 0 pwl(0 50u 5u 50u 5.005u 5m 8u 5m 8.005u 50u 12u 50u)
+Iload vload 0 pwl(0 50u 2u 50u 2.005u 5m 5u 5m 5.005u 50u 9u 50u)
 
 .control
 set num_threads=1
 save v(vout) i(vsense)
-tran 0.5n 12u
+tran 2n 9u
 set wr_singlescale
 set wr_vecnames
 wrdata load_step.txt v(vout) i(vsense)

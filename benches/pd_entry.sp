@@ -15,7 +15,7 @@ Bload vload 0 I = 50u*(1 - exp(-max(v(vload), 0)/0.05))
 .control
 set num_threads=1
 save i(vvin) i(vvpump)
-tran 0.2n 3.4u
+tran 1n 3.4u
 
 * Integrate both supplies over the first 200 ns of power-down
 meas tran qvin integ i(vvin) from=3u to=3.2u

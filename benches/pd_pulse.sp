@@ -15,7 +15,7 @@ Bload vload 0 I = 50u*(1 - exp(-max(v(vload), 0)/0.05))
 .control
 set num_threads=1
 save v(vout)
-tran 2n 25u
+tran 5n 25u
 
 * Take the time from the end of the pulse until VOUT is back within 18 mV of its level before
 meas tran before avg v(vout) from=2.9u to=3u

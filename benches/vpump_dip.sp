@@ -25,7 +25,7 @@ Iload vload 0 5m
 .control
 set num_threads=1
 save v(vout)
-tran 0.5n 8u
+tran 2n 8u
 
 * Take the swing of VOUT either way against the level before the dip
 meas tran before avg v(vout) from=2.9u to=3u

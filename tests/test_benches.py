@@ -46,8 +46,8 @@ def run_bench(tmp_path, name, vout, extra="", params="vdd=3.3 vpump=5.0"):
 
 
 def test_clocked_takes_mean_droop_and_peak(tmp_path):
-    # Idle at 1.81 V, then 1.84 V with a 50 mV sine at the clock from 2 us
-    vout = "1.81 + (time > 2u) * (0.03 + 0.05*sin(2*pi*5e6*(time - 2u)))"
+    # Idle at 1.81 V, then 1.84 V with a 50 mV sine at the clock from 1 us
+    vout = "1.81 + (time > 1u) * (0.03 + 0.05*sin(2*pi*5e6*(time - 1u)))"
     figures = run_bench(tmp_path, "clocked", vout)
     assert figures["mean_error_mv"] == [pytest.approx(40.0, abs=0.5)]
     assert figures["droop_mv"] == [pytest.approx(20.0, abs=0.5)]
@@ -56,17 +56,17 @@ def test_clocked_takes_mean_droop_and_peak(tmp_path):
 
 def test_clocked_mean_spans_whole_periods(tmp_path):
     # A square wave at 1 MHz: its mean is exact only over whole periods
-    vout = "1.8 + (time > 2u) * (sin(2*pi*1e6*(time - 2u)) > 0 ? 0.1 : 0)"
+    vout = "1.8 + (time > 1u) * (sin(2*pi*1e6*(time - 1u)) > 0 ? 0.1 : 0)"
     figures = run_bench(tmp_path, "clocked", vout, params="vdd=3.3 vpump=5.0 fclk=1e6")
     assert figures["mean_error_mv"] == [pytest.approx(50.0, abs=1.0)]
 
 
 def test_load_pulse_takes_each_overshoot_from_its_own_level(tmp_path):
     # Overshoots of 30, 10 and 20 mV over levels that step down by 5 mV a pulse
-    vout = ("1.80 - 0.005*(time > 5u) - 0.005*(time > 8u)"
-            " + 0.030*(time > 3.02u)*(time < 3.2u)"
-            " + 0.010*(time > 6.04u)*(time < 6.2u)"
-            " + 0.020*(time > 9.11u)*(time < 9.3u)")
+    vout = ("1.80 - 0.005*(time > 2u) - 0.005*(time > 3u)"
+            " + 0.030*(time > 1.02u)*(time < 1.2u)"
+            " + 0.010*(time > 2.54u)*(time < 2.7u)"
+            " + 0.020*(time > 4.11u)*(time < 4.3u)")
     figures = run_bench(tmp_path, "load_pulse", vout)
     assert figures["overshoot_mv"] == [pytest.approx(value, abs=0.3) for value in (30, 10, 20)]
 

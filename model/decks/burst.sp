@@ -18,7 +18,7 @@ Vsense vout vload 0
 pre_osdi nahlo_ldo.osdi
 set num_threads=1
 save v(vout) i(vsense)
-tran 0.5n $&burst_end
+tran 2n $&burst_end
 set wr_singlescale
 set wr_vecnames
 wrdata burst.txt v(vout) i(vsense)

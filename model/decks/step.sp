@@ -13,13 +13,13 @@ XCOUT vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
 
 * Load with 5 ns edges
 Vsense vout vload 0
-Iload vload 0 pwl(0 50u 5u 50u 5.005u 5m 8u 5m 8.005u 50u 12u 50u)
+Iload vload 0 pwl(0 50u 2u 50u 2.005u 5m 5u 5m 5.005u 50u 9u 50u)
 
 .control
 pre_osdi nahlo_ldo.osdi
 set num_threads=1
 save v(vout) i(vsense) v(nreg#trip)
-tran 0.5n 12u
+tran 2n 9u
 set wr_singlescale
 set wr_vecnames
 wrdata model_step.txt v(vout) i(vsense) v(nreg#trip)

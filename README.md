@@ -107,7 +107,7 @@ Every bench is a plain ngspice deck under `benches/`. It feeds VIN and VPUMP thr
 
 | Bench | Figures |
 |---|---|
-| `load_step` | droop, settling, overshoot and recovery of a 50 uA to 5 mA step and back, with PD at 0 V or at `pdlow` |
+| `load_step` | droop, settling, overshoot and recovery of a 50 uA to 5 mA step and back |
 | `load_burst` | worst droop of a 5 mA step 50 ns, 200 ns, 500 ns, 1 us and 2 us after a release |
 | `dc` | DC error at 50 uA, 500 uA, 2 mA and 5 mA |
 | `offset` | DC error at 50 uA of one mismatch sample (30 fixed seeds at tt) |
@@ -117,10 +117,10 @@ Every bench is a plain ngspice deck under `benches/`. It feeds VIN and VPUMP thr
 | `refbuf_loop` | buffer phase margin by voltage injection at its inverting input, loaded by the core |
 | `iq` | current from VIN and VPUMP at 50 uA, less the load, from a transient |
 | `function` | power-down, release, load steps and power-down again: error in each settled phase, start-up time and overshoot, VOUT and supply currents in power-down |
-| `load_sizes` | droop of a step from 50 uA to 0.5, 1 and 2 mA |
+| `load_sizes` | droop of a step from 50 uA to 0.5, 1 and 2 mA, and of the 5 mA step with PD at its highest valid low (`pdlow`) |
 | `pd_entry` | charge drawn from VIN and VPUMP in the first 200 ns after PD rises, with a 50 uA load |
 | `pd_high` | VOUT and the VIN and VPUMP currents with PD held at 1.6 V, its lowest valid high |
-| `clocked` | mean error against 1.8 V over the whole periods of the last 3 us, droop and peak, of a load clocked between 50 uA and 5 mA at `fclk` (50% duty, 5 ns edges) |
+| `clocked` | mean error against 1.8 V over the whole periods of the last 2 us, droop and peak, of a load clocked between 50 uA and 5 mA at `fclk` (50% duty, 5 ns edges) |
 | `load_pulse` | overshoot after 5 mA pulses with flat tops of 10, 30 and 100 ns |
 | `pd_pulse` | return within 18 mV after a 100 ns PD pulse at 50 uA (`make events`) |
 | `vpump_dip` | fall and rise of VOUT in a 1 V, 500 ns VPUMP dip with 50 ns edges at 5 mA (`make events`) |

@@ -40,15 +40,17 @@ The circuit and layout did not change between ef7c3c6 and 1eb20b3, and every tra
 
 PD must stay high until VIN is valid, because a loop that starts on a low VIN drives PG to the top of VPUMP while VOUT is still near 0 V. The load must never fall below 50 uA, because the loop is compensated for the output pole at that current.
 
-PD is guaranteed to be read as low up to 0.4 V and as high from 1.6 V, at every corner. A receiver in the bias block compares PD with a 1 uA bias copy, and its output PDH, which swings from VSS to VPUMP, drives every clamp. PD draws no current but the leakage of one small gate, so you can drive it straight from a 1.8 V logic output. Levels between 0.4 and 1.6 V are not characterised.
+PD is guaranteed to be read as low up to 0.4 V and as high from 1.6 V, at every corner. A receiver in the bias block compares PD with a 1 uA bias copy, and its output PDH, which swings from VSS to VPUMP, drives every clamp. PD drives only the gates of two small devices, so you can drive it straight from a 1.8 V logic output. Levels between 0.4 and 1.6 V are not characterised.
 
 ## Operation
 
-When PD falls, the reference buffer charges its 20 pF on VREFB at its slew rate and VOUT follows as a soft start, reaching 18 mV of its final value 11 to 15 us after the edge. At rest MNP carries 104 uA at tt (the load, the 22 uA bleed and the 29 uA that MNX sinks).
+When PD falls, the PD receiver releases every clamp about 0.7 us later, once the bias has restarted, and the reference buffer then charges its 20 pF on VREFB at its slew rate. VOUT follows as a soft start. At rest MNP carries about 95 uA at tt and VIN 3.3 V: the 50 uA load, the 10 uA bleed and about 35 uA that MNX sinks.
 
-On a load step the droop boost charges PG from VPUMP with up to about 1 mA, so PG rises before VOUT reaches its minimum. After a release the PMOS half of the error stage discharges PG and MNX sinks the output charge, which the follower cannot do, so a step that follows a release droops at most 12 mV more than one from rest.
+On a load step the droop boost charges PG from VPUMP with a peak of 1.4 to 1.8 mA in the model, so PG rises before VOUT reaches its minimum. After a release the PMOS half of the error stage discharges PG and MNX sinks the output charge, which the follower cannot do. The sense device MNS carries 1/286 of the pass current into both halves of the error stage, and that bias stays on VGP for some tens of nanoseconds after a release, so PG comes down quickly enough that a clocked load does not lift the mean output past the DC error.
 
-While PD is high, PG, VGN, VGP and VREFB are pulled to VSS and the bias mirror is stopped. No branch from VIN or VPUMP then carries current, and VOUT falls with its load to below 1 mV. When PD rises, the supplies still give some charge while PG and VGN fall. With a 50 uA load it is 13 pC in the first 200 ns, against the 10 pC that the load draws in that time. With a 5 mA load it is 174 pC at tt (73 pC from VIN, 101 pC from VPUMP), from a run of the `pd_entry` testbench with its load raised to 5 mA on the same netlists at tt, outside CI.
+While PD is high, PG, VGN, VGP, VREFB, SENSE and ADPN are pulled to VSS by PDH, and the bias mirror is stopped by PD itself. No branch from VIN or VPUMP then carries current, and VOUT falls with its load to below 1 mV. When PD rises, the supplies still give some charge while PG and VGN fall. With a 50 uA load it is about 14 pC in the first 200 ns, against the 10 pC that the load draws in that time.
+
+A PD pulse as short as 100 ns is a full restart: every clamp is driven to VPUMP, VOUT collapses with its load, and the soft start follows. A dip of VPUMP moves VOUT through VREFB, because the buffer runs on VPUMP. The section on supply and power-down events gives both responses.
 
 ## Characteristics
 
