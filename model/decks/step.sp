@@ -19,7 +19,7 @@ Iload vload 0 pwl(0 50u 2u 50u 2.005u 5m 5u 5m 5.005u 50u 9u 50u)
 pre_osdi nahlo_ldo.osdi
 set num_threads=1
 save v(vout) i(vsense) v(nreg#trip)
-tran 2n 9u
+tran 1n 9u
 set wr_singlescale
 set wr_vecnames
 wrdata model_step.txt v(vout) i(vsense) v(nreg#trip)

@@ -1,8 +1,8 @@
 # Corner crossings
 
-This file is written by `tools/crossings.sh`, which ran `signoff run crossings/nahlo_crossings.toml` on commit ebf75a2. Every figure below comes from the core (`nahlo_pass`, `nahlo_cgpair` and `nahlo_mirror`) extracted from its layout for capacitance, with the bias and the reference buffer from their schematics. None comes from the model. The status column says "on the schematic" for every transistor-level run, extracted or not.
+This file is written by `tools/crossings.sh`, which ran `signoff run crossings/nahlo_crossings.toml` on commit c287978. Every figure below comes from the core (`nahlo_pass`, `nahlo_cgpair` and `nahlo_mirror`) extracted from its layout for capacitance, with the bias and the reference buffer from their schematics. None comes from the model. The status column says "on the schematic" for every transistor-level run, extracted or not.
 
-The shortest testbench of each block (`dc`, `refbuf_loop`, `loop`, `load_step` and `function`) and the clocked load at 5 MHz (`clocked`) were run once at the crossings of the specified ranges that the CI corners do not reach. The `offset`, `psrr`, `dropout`, `iq` and `load_burst` testbenches were not run at these corners. Rows that name a VIN range run at VIN 2.3 and 3.6 V at every corner but ff_hot_low_vin, which runs at 2.05 V alone. The corners ss_cold_low_rc and ff_hot_high_rc put the resistors and capacitors of the kit at the opposite extreme to the transistors.
+The shortest testbench of each block (`dc`, `refbuf_loop`, `loop`, `load_step` and `function`) and the clocked load at 5 MHz (`clocked`, at VIN 2.3 and 3.6 V) were run once at the crossings of the specified ranges that the CI corners do not reach. The `offset`, `psrr`, `dropout`, `iq` and `load_burst` testbenches were not run at these corners. Rows that name a VIN range run at VIN 2.3 and 3.6 V at every corner but ff_hot_low_vin, which runs at 2.05 V alone. The corners ss_cold_low_rc and ff_hot_high_rc put the resistors and capacitors of the kit at the opposite extreme to the transistors.
 
 | Corner | Process | VIN (V) | VPUMP (V) | Temperature (C) | R and C |
 |---|---|---|---|---|---|
@@ -12,7 +12,7 @@ The shortest testbench of each block (`dc`, `refbuf_loop`, `loop`, `load_step` a
 | ff_hot_high_rc | ff | 3.6 | 5.5 | 125 | high |
 | ff_hot_low_vin | ff | 2.05 | 4.5 | 125 | low |
 
-The verdict of the run was SIGNOFF FAIL nahlo_crossings (not signed off): 1 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults (exit status 1). These corners are outside CI and have no pending list, so every missed row fails the run. The design notes under `doc/notes/` give the cause of each miss.
+The verdict of the run was SIGNOFF OPEN nahlo_crossings (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults (exit status 0). These corners are outside CI. A missed row fails the run unless `signoff/pending` lists it under `nahlo_crossings`. The design notes under `doc/notes/` give the cause of each miss.
 
 ## Results
 
@@ -22,17 +22,18 @@ The verdict of the run was SIGNOFF FAIL nahlo_crossings (not signed off): 1 pass
 | Untrimmed DC error against the reference, 50 uA to 5 mA, VIN 2.05 V | at least -30, at most 30 | -8.4473 | mV | ff_hot_low_vin | -8.4473 | -0.052182 | met on the schematic |
 | Reference buffer phase margin in unity gain | at least 60 | 92.455 | deg | ss_cold_low_rc | 92.455 | 95.664 | met on the schematic |
 | Regulation loop phase margin, 50 uA to 5 mA | at least 45 | 61.472 | deg | ss_cold_low_rc iload=5e-05 | 61.472 | 72.739 | met on the schematic |
-| Droop, 50 uA to 5 mA step | at most 200 | 173.4 | mV | ss_hot vdd=3.6 | 103.08 | 173.4 | met on the schematic |
-| Droop, 50 uA to 5 mA step, VIN 2.05 V | at most 200 | 161.44 | mV | ff_hot_low_vin | 161.44 | 161.44 | met on the schematic |
-| Settling to within 18 mV of final after the step | at most 200 | 51.202 | ns | ff_hot_high_rc vdd=3.6 | 12.132 | 51.202 | met on the schematic |
-| Settling to within 18 mV of final after the step, VIN 2.05 V | at most 200 | 44.35 | ns | ff_hot_low_vin | 44.35 | 44.35 | met on the schematic |
-| Overshoot, 5 mA to 50 uA release | at most 200 | 111.83 | mV | ss_hot vdd=3.6 | 43.299 | 111.83 | met on the schematic |
-| Overshoot, 5 mA to 50 uA release, VIN 2.05 V | at most 200 | 83.783 | mV | ff_hot_low_vin | 83.783 | 83.783 | met on the schematic |
-| Recovery to within 18 mV of final after the release | at most 2 | 0.23581 | us | ss_hot vdd=3.6 | 0.018513 | 0.23581 | met on the schematic |
-| Recovery to within 18 mV of final after the release, VIN 2.05 V | at most 2 | 0.063602 | us | ff_hot_low_vin | 0.063602 | 0.063602 | met on the schematic |
+| Droop, 50 uA to 5 mA step | at most 200 | 172.76 | mV | ss_hot vdd=3.6 | 102.54 | 172.76 | met on the schematic |
+| Droop, 50 uA to 5 mA step, VIN 2.05 V | at most 200 | 159.93 | mV | ff_hot_low_vin | 159.93 | 159.93 | met on the schematic |
+| Settling to within 18 mV of final after the step | at most 200 | 43.672 | ns | ff_hot_high_rc vdd=3.6 | 12.14 | 43.672 | met on the schematic |
+| Settling to within 18 mV of final after the step, VIN 2.05 V | at most 200 | 39.746 | ns | ff_hot_low_vin | 39.746 | 39.746 | met on the schematic |
+| Overshoot, 5 mA to 50 uA release | at most 200 | 111.89 | mV | ss_hot vdd=3.6 | 43.202 | 111.89 | met on the schematic |
+| Overshoot, 5 mA to 50 uA release, VIN 2.05 V | at most 200 | 84.002 | mV | ff_hot_low_vin | 84.002 | 84.002 | met on the schematic |
+| Recovery to within 18 mV of final after the release | at most 2 | 0.23566 | us | ss_hot vdd=3.6 | 0.01858 | 0.23566 | met on the schematic |
+| Recovery to within 18 mV of final after the release, VIN 2.05 V | at most 2 | 0.063523 | us | ff_hot_low_vin | 0.063523 | 0.063523 | met on the schematic |
 | Whole circuit, settled output error in each phase | at least -30, at most 30 | -8.4473 | mV | ff_hot_low_vin | -8.4473 | 6.0937 | met on the schematic |
-| Power-down release to within 18 mV of final | at most 20 | 12.408 | us | ss_cold_low_rc | 9.7117 | 12.408 | met on the schematic |
-| Output at the end of each power-down phase | at most 100 | 0.61653 | mV | ff_hot_high_rc | 0.093413 | 0.61653 | met on the schematic |
-| Current from VIN at the end of each power-down phase | at most 1 | 0.54279 | uA | ff_hot_high_rc | 0.00023067 | 0.54279 | met on the schematic |
-| Current from VPUMP at the end of each power-down phase | at most 1 | 0.2821 | uA | ff_hot_high_rc | 0.048435 | 0.2821 | met on the schematic |
-| Mean output error against 1.8 V under a load clocked between 50 uA and 5 mA at 5 MHz | at least -30, at most 30 | 30.414 | mV | ss_hot fclk=5000000.0 | 4.049 | 30.414 | missed on the schematic |
+| Power-down release to within 18 mV of final | at most 20 | 12.408 | us | ss_cold_low_rc | 9.7118 | 12.408 | met on the schematic |
+| Output at the end of each power-down phase | at most 100 | 0.61653 | mV | ff_hot_high_rc | 0.093478 | 0.61653 | met on the schematic |
+| Current from VIN at the end of each power-down phase | at most 1 | 0.54278 | uA | ff_hot_high_rc | 0.00023056 | 0.54278 | met on the schematic |
+| Current from VPUMP at the end of each power-down phase | at most 1 | 0.28208 | uA | ff_hot_high_rc | 0.048617 | 0.28208 | met on the schematic |
+| Mean output error against 1.8 V under a load clocked between 50 uA and 5 mA at 5 MHz | at least -30, at most 30 | 51.311 | mV | ss_hot fclk=5000000.0 vdd=3.6 | -1.01 | 51.311 | missed on the schematic |
+| Mean output error against 1.8 V under a load clocked between 50 uA and 5 mA at 5 MHz, VIN 2.05 V | at least -30, at most 30 | 8.576 | mV | ff_hot_low_vin fclk=5000000.0 | 8.576 | 8.576 | met on the schematic |

@@ -1,6 +1,6 @@
 # Clocked load at ss, 125 C
 
-The corner crossings on commit ebf75a2 (`make crossings`, extracted core) missed one row: under a load clocked between 50 uA and 5 mA at 5 MHz, the mean output at ss, 125 C, VIN 2.3 V, VPUMP 4.5 V sat 30.4 mV above 1.8 V, against the ±30 mV of the DC error. The CI corners give 19.6 mV at worst (ff_hot). A scratch run on the schematic at the same crossing with VIN 3.6 V gave 50.4 mV, where the crossings had not run. Before the change of the adaptive bias the same scratch runs gave 49.0 mV at VIN 2.3 V and 71.0 mV at VIN 3.6 V.
+The corner crossings (`make crossings`, extracted core) miss one row: under a load clocked between 50 uA and 5 mA at 5 MHz, the mean output at ss, 125 C, VPUMP 4.5 V sits above 1.8 V by 30.8 mV at VIN 2.3 V and by 51.3 mV at VIN 3.6 V, against the ±30 mV of the DC error (run on commit c287978). The CI corners give 19.7 mV at worst (ff_hot). Before the change of the adaptive bias the same scratch runs gave 49.0 mV at VIN 2.3 V and 71.0 mV at VIN 3.6 V.
 
 ## Cause
 
