@@ -1,6 +1,6 @@
 # Corner crossings
 
-This file is written by `tools/crossings.sh`, which ran `signoff run crossings/nahlo_crossings.toml` on commit c287978. Every figure below comes from the core (`nahlo_pass`, `nahlo_cgpair` and `nahlo_mirror`) extracted from its layout for capacitance, with the bias and the reference buffer from their schematics. None comes from the model. The status column says "on the schematic" for every transistor-level run, extracted or not.
+This file is written by `tools/crossings.sh`, which ran `signoff run crossings/nahlo_crossings.toml` on commit d688d70. Every figure below comes from the core (`nahlo_pass`, `nahlo_cgpair` and `nahlo_mirror`) extracted from its layout for capacitance, with the bias and the reference buffer from their schematics. None comes from the model. The status column says "on the schematic" for every transistor-level run, extracted or not.
 
 The shortest testbench of each block (`dc`, `refbuf_loop`, `loop`, `load_step` and `function`) and the clocked load at 5 MHz (`clocked`, at VIN 2.3 and 3.6 V) were run once at the crossings of the specified ranges that the CI corners do not reach. The `offset`, `psrr`, `dropout`, `iq` and `load_burst` testbenches were not run at these corners. Rows that name a VIN range run at VIN 2.3 and 3.6 V at every corner but ff_hot_low_vin, which runs at 2.05 V alone. The corners ss_cold_low_rc and ff_hot_high_rc put the resistors and capacitors of the kit at the opposite extreme to the transistors.
 
@@ -22,14 +22,14 @@ The verdict of the run was SIGNOFF OPEN nahlo_crossings (not signed off): 1 pass
 | Untrimmed DC error against the reference, 50 uA to 5 mA, VIN 2.05 V | at least -30, at most 30 | -8.4473 | mV | ff_hot_low_vin | -8.4473 | -0.052182 | met on the schematic |
 | Reference buffer phase margin in unity gain | at least 60 | 92.455 | deg | ss_cold_low_rc | 92.455 | 95.664 | met on the schematic |
 | Regulation loop phase margin, 50 uA to 5 mA | at least 45 | 61.472 | deg | ss_cold_low_rc iload=5e-05 | 61.472 | 72.739 | met on the schematic |
-| Droop, 50 uA to 5 mA step | at most 200 | 172.76 | mV | ss_hot vdd=3.6 | 102.54 | 172.76 | met on the schematic |
-| Droop, 50 uA to 5 mA step, VIN 2.05 V | at most 200 | 159.93 | mV | ff_hot_low_vin | 159.93 | 159.93 | met on the schematic |
-| Settling to within 18 mV of final after the step | at most 200 | 43.672 | ns | ff_hot_high_rc vdd=3.6 | 12.14 | 43.672 | met on the schematic |
-| Settling to within 18 mV of final after the step, VIN 2.05 V | at most 200 | 39.746 | ns | ff_hot_low_vin | 39.746 | 39.746 | met on the schematic |
-| Overshoot, 5 mA to 50 uA release | at most 200 | 111.89 | mV | ss_hot vdd=3.6 | 43.202 | 111.89 | met on the schematic |
-| Overshoot, 5 mA to 50 uA release, VIN 2.05 V | at most 200 | 84.002 | mV | ff_hot_low_vin | 84.002 | 84.002 | met on the schematic |
-| Recovery to within 18 mV of final after the release | at most 2 | 0.23566 | us | ss_hot vdd=3.6 | 0.01858 | 0.23566 | met on the schematic |
-| Recovery to within 18 mV of final after the release, VIN 2.05 V | at most 2 | 0.063523 | us | ff_hot_low_vin | 0.063523 | 0.063523 | met on the schematic |
+| Droop, 50 uA to 5 mA step | at most 200 | 172.66 | mV | ss_hot vdd=3.6 | 103 | 172.66 | met on the schematic |
+| Droop, 50 uA to 5 mA step, VIN 2.05 V | at most 200 | 160.87 | mV | ff_hot_low_vin | 160.87 | 160.87 | met on the schematic |
+| Settling to within 18 mV of final after the step | at most 200 | 48.749 | ns | ff_hot_high_rc vdd=3.6 | 12.155 | 48.749 | met on the schematic |
+| Settling to within 18 mV of final after the step, VIN 2.05 V | at most 200 | 42.725 | ns | ff_hot_low_vin | 42.725 | 42.725 | met on the schematic |
+| Overshoot, 5 mA to 50 uA release | at most 200 | 111.84 | mV | ss_hot vdd=3.6 | 43.365 | 111.84 | met on the schematic |
+| Overshoot, 5 mA to 50 uA release, VIN 2.05 V | at most 200 | 83.823 | mV | ff_hot_low_vin | 83.823 | 83.823 | met on the schematic |
+| Recovery to within 18 mV of final after the release | at most 2 | 0.23577 | us | ss_hot vdd=3.6 | 0.018522 | 0.23577 | met on the schematic |
+| Recovery to within 18 mV of final after the release, VIN 2.05 V | at most 2 | 0.06359 | us | ff_hot_low_vin | 0.06359 | 0.06359 | met on the schematic |
 | Whole circuit, settled output error in each phase | at least -30, at most 30 | -8.4473 | mV | ff_hot_low_vin | -8.4473 | 6.0937 | met on the schematic |
 | Power-down release to within 18 mV of final | at most 20 | 12.408 | us | ss_cold_low_rc | 9.7118 | 12.408 | met on the schematic |
 | Output at the end of each power-down phase | at most 100 | 0.61653 | mV | ff_hot_high_rc | 0.093478 | 0.61653 | met on the schematic |
