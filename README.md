@@ -47,41 +47,52 @@ The pins, the operating conditions, the figures at each corner and the main curv
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/nahlo.toml` that `make test` makes, on commit 1eb20b3 (the table is that run's `build/signoff/nahlo/spec/table.md`). The three blocks of the core, `nahlo_pass`, `nahlo_cgpair` and `nahlo_mirror`, are simulated from their layouts, extracted for capacitance by Magic. The bias and the reference buffer are simulated from their schematics, because they are not drawn. The two model rows and `model_boost_peak` come from the Verilog-A model, whose parameters the `model` bench takes from block runs on those same netlists, and the status column says "on the schematic" for them and for every transistor-level figure alike. The corners are tt (3.3 V, 5.0 V, 27 C), ss_cold (ss, 2.3 V, 4.5 V, -40 C) and ff_hot (ff, 3.6 V, 5.5 V, 125 C). Rows that name a VIN range run at VIN 2.3 and 3.6 V at every corner.
+Every figure below comes from the run `signoff run signoff/nahlo.toml` that `make test` makes, in the clean-clone CI run of commit ee9bdd6 (the table is that run's `build/signoff/nahlo/spec/table.md`). The three blocks of the core, `nahlo_pass`, `nahlo_cgpair` and `nahlo_mirror`, are simulated from their layouts, extracted for capacitance by Magic. The bias and the reference buffer are simulated from their schematics, because they are not drawn. The two model rows and `model_boost_peak` come from the Verilog-A model, whose parameters the `model` bench takes from block runs on those same netlists, and the status column says "on the schematic" for them and for every transistor-level figure alike. The corners are tt (3.3 V, 5.0 V, 27 C), ss_cold (ss, 2.3 V, 4.5 V, -40 C) and ff_hot (ff, 3.6 V, 5.5 V, 125 C). Rows that name a VIN range run at VIN 2.3 and 3.6 V at every corner. The transient testbenches bound their time step at 2 ns and the load step at 1 ns. On the extracted core at ff_hot the 5 mA droop then reads 1.2 mV under a run bounded at 0.25 ns (171.5 against 172.7 mV), and the shorter droop testbenches read about 2 mV under it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Droop, 50 uA to 5 mA step | at most 200 | 174.25 | mV | ff_hot vdd=3.6 | 106.34 | 174.25 | met on the schematic |
-| Settling to within 18 mV of final after the step | at most 200 | 115.94 | ns | ff_hot vdd=3.6 | 17.019 | 115.94 | met on the schematic |
-| Overshoot, 5 mA to 50 uA release | at most 200 | 109.07 | mV | ff_hot vdd=3.6 | 70.109 | 109.07 | met on the schematic |
-| Recovery to within 18 mV of final after the release | at most 2 | 0.17253 | us | ss_cold vdd=3.6 | 0.094398 | 0.17253 | met on the schematic |
-| Untrimmed DC error against the reference, 50 uA to 5 mA | at least -30, at most 30 | 6.588 | mV | ff_hot vdd=3.6 | -3.4649 | 6.588 | met on the schematic |
-| DC error, mean and 3 sigma over mismatch | at least -30, at most 30 | 7.2632 | mV | tt, 3sigma of 30 samples | -1.2239 | 7.2632 | met on the schematic |
-| Rejection from VIN at 10 kHz, 5 mA | at least 40 | 52.277 | dB | ff_hot vdd=2.3 | 52.277 | 64.298 | met on the schematic |
-| Rejection from VIN at 1 MHz, 5 mA | at least 25 | 35.875 | dB | ff_hot vdd=3.6 | 35.875 | 38.28 | met on the schematic |
-| Rejection from VPUMP at 1 MHz, 5 mA | at least 20 | 27.663 | dB | ff_hot | 27.663 | 29.974 | met on the schematic (stretch) |
-| Output with VIN at 2.05 V and a 5 mA load | at least 1.75 | 1.7961 | V | ss_cold vdd=2.05 | 1.7961 | 1.7961 | met on the schematic |
-| Regulation loop phase margin, 50 uA to 5 mA | at least 45 | 63.926 | deg | ss_cold iload=5e-05 | 63.926 | 74.524 | met on the schematic |
-| Reference buffer phase margin in unity gain | at least 60 | 94.529 | deg | ss_cold | 94.529 | 96.857 | met on the schematic |
-| Current from VIN and VPUMP at 50 uA, less the load and the bias input | at most 100 | 88.234 | uA | tt | 88.234 | 88.234 | met on the schematic |
-| Whole circuit, settled output error in each phase, typical corner | at least -30, at most 30 | 3.1324 | mV | tt | -0.97452 | 3.1324 | met on the schematic |
-| Whole circuit, settled output error in each phase | at least -30, at most 30 | 6.588 | mV | ff_hot | -3.4649 | 6.588 | met on the schematic |
-| Power-down release to within 18 mV of final | at most 20 | 14.947 | us | ss_cold | 11.013 | 14.947 | met on the schematic |
-| Output overshoot during start-up | at most 200 | 0.22528 | mV | ff_hot | 0.084901 | 0.22528 | met on the schematic |
-| Model droop against transistor droop, same corner | at least -20, at most 20 | -3.2622 | % | ss_cold | -3.2622 | -0.33221 | met on the schematic |
-| Droop under a pseudo-random burst of logic load (model) | at most 200 | 156.96 | mV | ff_hot | 95.302 | 156.96 | met on the schematic |
-| Droop of a 5 mA step 50 ns to 2 us after a release | at most 200 | 174.19 | mV | ff_hot vdd=3.6 | 113.76 | 174.19 | met on the schematic |
-| Output at the end of each power-down phase | at most 100 | 0.61548 | mV | ff_hot | 0.15266 | 0.61548 | met on the schematic |
-| Current from VIN at the end of each power-down phase | at most 1 | 0.54308 | uA | ff_hot | 0.00024611 | 0.54308 | met on the schematic |
-| Current from VPUMP at the end of each power-down phase | at most 1 | 0.27261 | uA | ff_hot | 0.047248 | 0.27261 | met on the schematic |
-| Droop of a 50 uA to 0.5, 1 and 2 mA step | at most 200 | 125.28 | mV | ff_hot istep=0.002 vdd=3.6 | 52.184 | 125.28 | met on the schematic |
-| Droop, 50 uA to 5 mA step, over mismatch at the fast, hot corner | at most 200 | 175.91 | mV | ff_hot vdd=3.6 sample 3 | 173.81 | 175.91 | met on the schematic |
-| DC error over mismatch at the slow, cold corner with VPUMP at 5.5 V | at least -30, at most 30 | 6.2499 | mV | ss_cold vpump=5.5 sample 5 | 0.93008 | 6.2499 | met on the schematic |
-| Charge from VIN and VPUMP in the first 200 ns of power-down at 50 uA | at most 20 | 13.359 | pC | ff_hot | 13.013 | 13.359 | met on the schematic |
-| Trip-diode gate drive at rest over mismatch at ss, -40 and 125 C, VPUMP 4.5 and 5.5 V | at most 500 | 392.02 | mV | ss_cold temp=125 vpump=4.5 sample 15 | 166.26 | 392.02 | met on the schematic |
-| Peak boost current into PG in the model's 5 mA step | at least 500 | 1279.8 | uA | ff_hot | 1279.8 | 1279.8 | met on the schematic |
+| Droop, 50 uA to 5 mA step | at most 200 | 171.53 | mV | ff_hot vdd=3.6 | 104.97 | 171.53 | met on the schematic |
+| Settling to within 18 mV of final after the step | at most 200 | 146.68 | ns | ff_hot vdd=2.3 | 13.679 | 146.68 | met on the schematic |
+| Overshoot, 5 mA to 50 uA release | at most 200 | 92.456 | mV | ff_hot vdd=3.6 | 60.139 | 92.456 | met on the schematic |
+| Recovery to within 18 mV of final after the release | at most 2 | 0.11877 | us | ss_cold vdd=3.6 | 0.047943 | 0.11877 | met on the schematic |
+| Untrimmed DC error against the reference, 50 uA to 5 mA | at least -30, at most 30 | 6.0937 | mV | ff_hot vdd=3.6 | -5.102 | 6.0937 | met on the schematic |
+| DC error, mean and 3 sigma over mismatch | at least -30, at most 30 | 7.0066 | mV | tt, 3sigma of 30 samples | -0.6547 | 7.0066 | met on the schematic |
+| Rejection from VIN at 10 kHz, 5 mA | at least 40 | 50.401 | dB | ff_hot vdd=2.3 | 50.401 | 60.823 | met on the schematic |
+| Rejection from VIN at 1 MHz, 5 mA | at least 25 | 41.187 | dB | ff_hot vdd=3.6 | 41.187 | 44.399 | met on the schematic |
+| Rejection from VPUMP at 1 MHz, 5 mA | at least 20 | 28.602 | dB | ff_hot | 28.602 | 30.672 | met on the schematic (stretch) |
+| Output with VIN at 2.05 V and a 5 mA load | at least 1.75 | 1.7942 | V | ss_cold vdd=2.05 | 1.7942 | 1.7942 | met on the schematic |
+| Regulation loop phase margin, 50 uA to 5 mA | at least 45 | 62.975 | deg | ss_cold iload=5e-05 | 62.975 | 72.288 | met on the schematic |
+| Reference buffer phase margin in unity gain | at least 60 | 93.099 | deg | ss_cold | 93.099 | 95.484 | met on the schematic |
+| Current from VIN and VPUMP at 50 uA, less the load and the bias input | at most 100 | 81.056 | uA | tt | 81.056 | 81.056 | met on the schematic |
+| Whole circuit, settled output error in each phase, typical corner | at least -30, at most 30 | 2.8408 | mV | tt | -2.7067 | 2.8408 | met on the schematic |
+| Whole circuit, settled output error in each phase | at least -30, at most 30 | 6.0937 | mV | ff_hot | -5.102 | 6.0937 | met on the schematic |
+| Power-down release to within 18 mV of final | at most 20 | 13.734 | us | ss_cold | 10.224 | 13.734 | met on the schematic |
+| Output overshoot during start-up | at most 200 | 0.12866 | mV | ff_hot | 2.3353e-07 | 0.12866 | met on the schematic |
+| Model droop against transistor droop, same corner | at least -20, at most 20 | -2.7261 | % | ss_cold | -2.7261 | -0.97226 | met on the schematic |
+| Droop under a pseudo-random burst of logic load (model) | at most 200 | 153.77 | mV | ff_hot | 94.344 | 153.77 | met on the schematic |
+| Droop of a 5 mA step 50 ns to 2 us after a release | at most 200 | 171.97 | mV | ff_hot vdd=3.6 | 108.1 | 171.97 | met on the schematic |
+| Output at the end of each power-down phase | at most 100 | 0.61653 | mV | ff_hot | 0.031087 | 0.61653 | met on the schematic |
+| Current from VIN at the end of each power-down phase | at most 1 | 0.54278 | uA | ff_hot | 0.00029974 | 0.54278 | met on the schematic |
+| Current from VPUMP at the end of each power-down phase | at most 1 | 0.28169 | uA | ff_hot | 0.04724 | 0.28169 | met on the schematic |
+| Droop of a 50 uA to 0.5, 1 and 2 mA step | at most 200 | 122.43 | mV | ff_hot istep=0.002 vdd=3.6 | 53.139 | 122.43 | met on the schematic |
+| Droop, 50 uA to 5 mA step, over mismatch at the fast, hot corner | at most 200 | 173.34 | mV | ff_hot vdd=3.6 sample 7 | 169.16 | 173.34 | met on the schematic |
+| DC error over mismatch at the slow, cold corner with VPUMP at 5.5 V | at least -30, at most 30 | 7.1254 | mV | ss_cold vpump=5.5 sample 25 | 0.99678 | 7.1254 | met on the schematic |
+| Charge from VIN and VPUMP in the first 200 ns of power-down at 50 uA | at most 20 | 14.394 | pC | ff_hot | 13.937 | 14.394 | met on the schematic |
+| Trip-diode gate drive at rest over mismatch at ss, -40 and 125 C, VPUMP 4.5 and 5.5 V | at most 500 | 394.77 | mV | ss_cold temp=125 vpump=4.5 sample 15 | 166.53 | 394.77 | met on the schematic |
+| Peak boost current into PG in the model's 5 mA step | at least 500 | 1441.6 | uA | ff_hot | 1441.6 | 1441.6 | met on the schematic |
+| Current from VIN and VPUMP at 50 uA, less the load and the bias input, over VIN | at most 100 | 95.654 | uA | tt vdd=2.3 | 79.342 | 95.654 | met on the schematic |
+| Droop, 50 uA to 5 mA step, with PD at its highest valid low of 0.4 V | at most 200 | 170.62 | mV | ff_hot istep=0.005 pdlow=0.4 | 104.9 | 170.62 | met on the schematic |
+| Output in power-down with PD at its lowest valid high of 1.6 V | at most 100 | 0.61653 | mV | ff_hot | 9.1135e-07 | 0.61653 | met on the schematic |
+| Current from VIN in power-down with PD at 1.6 V | at most 1 | 0.54278 | uA | ff_hot | 0.00023065 | 0.54278 | met on the schematic |
+| Current from VPUMP in power-down with PD at 1.6 V | at most 1 | 0.24977 | uA | ff_hot | 0.0010717 | 0.24977 | met on the schematic |
+| Mean output error against 1.8 V under a load clocked between 50 uA and 5 mA, last 2 us of whole periods | at least -30, at most 30 | 19.732 | mV | ff_hot fclk=5000000.0 | -2.539 | 19.732 | met on the schematic |
+| Droop under a load clocked between 50 uA and 5 mA | at most 200 | 170.44 | mV | ff_hot fclk=1000000.0 | 104.9 | 170.44 | met on the schematic |
+| Peak above the idle output under a load clocked between 50 uA and 5 mA | at most 200 | 128.3 | mV | ff_hot fclk=10000000.0 | 57.366 | 128.3 | met on the schematic |
+| Overshoot after 5 mA pulses with flat tops of 10, 30 and 100 ns | at most 200 | 139.16 | mV | ff_hot | 65.073 | 139.16 | met on the schematic |
+| Worst rejection from VIN from 1 to 10 MHz, 5 mA | at least 25 | 21.521 | dB | ff_hot vdd=2.3 | 21.521 | 25.843 | missed on the schematic |
+| Worst rejection from VIN from 1 to 10 MHz, 50 uA | at least 25 | 22.593 | dB | ff_hot vdd=2.3 | 22.593 | 27.765 | missed on the schematic |
 
-The verdict of that run is SIGNOFF OPEN. Every locked row and every row of the project's own is met at every corner. The planted fault `sense_sink_gate_on_pd` is caught. `signoff/pending` lists the one item still open, the planted fault `replica_body_to_source`, which this run does not catch because it patches the schematic of a block that is simulated from its layout (LVS in `signoff/nahlo_cgpair.toml` catches the same patch). Each drawn block's own configuration ends in SIGNOFF PASS. The design notes under `doc/notes/` give the cause and fix of each failure met on the way, and `doc/design_review.rst` the review findings with the row that covers each. `doc/datasheet.md` gives every figure at every corner with its source and the main curves, and `doc/crossings.md` the run at the crossings of the ranges outside CI (`make crossings`), which also simulates the extracted core.
+The verdict of that run is SIGNOFF OPEN. Every locked row and every row of the project's own is met at every corner, except the two rows of the rejection from VIN over 1 to 10 MHz, which stay unmet after three recorded attempts (`doc/notes/psrr-band.md`) and stand in `signoff/pending` with their best figures. The planted fault `sense_sink_gate_on_pd` is caught. `signoff/pending` also lists the planted fault `replica_body_to_source`, which this run does not catch because it patches the schematic of a block that is simulated from its layout (LVS in `signoff/nahlo_cgpair.toml` catches the same patch), and the one miss of the crossings outside CI, the mean error under a 5 MHz clocked load at ss, 125 C, VPUMP 4.5 V (`doc/notes/clocked-load-ss-hot.md`). Each drawn block's own configuration ends in SIGNOFF PASS. The design notes under `doc/notes/` give the cause and fix of each failure met on the way, and `doc/design_review.rst` the review findings with the row that covers each. `doc/datasheet.md` gives every figure at every corner with its source and the main curves, and `doc/crossings.md` the run at the crossings of the ranges outside CI (`make crossings`), which also simulates the extracted core.
 
 ## Getting started
 
@@ -99,7 +110,7 @@ Run the tests (unit tests of the scripts, the device sweep and sizing, the block
 make test
 ```
 
-`make test` takes about 20 minutes on 8 cores, most of it in the extracted core's simulations. `.ci/run` installs `make` and `python3-venv` with apt and calls `make test`. It passes with an empty HOME and the PATH `/usr/local/bin:/usr/bin:/bin`. `make sizing` alone sweeps the devices into `build/gmid/` and prints each device's width and the loop budget. After a sign-off run, `make plots RUN="..."` redraws the datasheet curves under `doc/img/` from its waveforms, printing the run's name under each, `make crossings` runs the shortest benches at the crossings of the ranges and rewrites `doc/crossings.md`, and `make events` runs the restart after a short PD pulse and the VPUMP dip (`events/nahlo_events.toml`) at the three corners. None of these is part of CI.
+`make test` takes about 22 minutes on 8 cores (21 min 34 s in the clean-clone CI run of ee9bdd6), most of it in the extracted core's simulations. `.ci/run` installs `make` and `python3-venv` with apt and calls `make test`. It passes with an empty HOME and the PATH `/usr/local/bin:/usr/bin:/bin`. `make sizing` alone sweeps the devices into `build/gmid/` and prints each device's width and the loop budget. After a sign-off run, `make plots RUN="..."` redraws the datasheet curves under `doc/img/` from its waveforms, printing the run's name under each, `make crossings` runs the shortest benches at the crossings of the ranges and rewrites `doc/crossings.md`, and `make events` runs the restart after a short PD pulse and the VPUMP dip (`events/nahlo_events.toml`) at the three corners. None of these is part of CI.
 
 ## Benches
 
@@ -162,4 +173,4 @@ The input pair is drawn common-centroid (ABBA, with dummies at the ends), and th
 | `tests/faults/replica_body_to_source.patch` | Ties the bodies of the MNR replica diodes to their source in the schematic | LVS of `signoff/nahlo_cgpair.toml`. The main run no longer catches it, because it simulates the drawn pair, so it stands in `signoff/pending` as a miss |
 | `tests/faults/pass_missing_via.patch` | Leaves the rightmost drain strip of each MNP half without its via1 to the VIN bus | LVS of `signoff/nahlo_pass.toml` |
 | `tests/faults/mirror_order_slip.patch` | Gives the last drain strip of both fold mirrors to the diode half, 12 fingers against 8 | LVS of `signoff/nahlo_mirror.toml` |
-| `tests/faults/sense_sink_gate_on_pd.patch` | Takes the gates of the boost's sense sink in the bias from PD instead of IBIAS, so the boost never fires | Row `model_boost_peak` of the main run: the model bench finds no boost in the block runs, and the model's peak boost current falls from about 1.3 mA to 0 at ff_hot |
+| `tests/faults/sense_sink_gate_on_pd.patch` | Takes the gates of the boost's sense sink in the bias from PD instead of IBIAS, so the boost never fires | Row `model_boost_peak` of the main run: the model bench finds no boost in the block runs, and the model's peak boost current falls from about 1.4 mA to 0 at ff_hot |
