@@ -35,7 +35,7 @@ XMBLDL BLDX IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=120 l=6 nf=10 ad=17.4 a
 XMBLDU BLEED IBIAS BLDX VSS sky130_fd_pr__nfet_g5v0d10v5 w=120 l=1.8 nf=10 ad=17.4 as=20.88 pd=122.9 ps=147.48 $ 10 unit fingers
 
 * Adaptive bias, ADPN copied 1:1 into SNKR
-XMADPL ADPX ADPN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=48 l=6 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ 4 unit fingers, 3.75 uA each at the 15 uA peak
+XMADPL ADPX ADPN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=48 l=6 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ 4 unit fingers, 6 uA each at the 24 uA of MNS at 5 mA and tt, up to 46 uA at ff_hot, VIN 2.3 V
 XMADPU ADPN ADPN ADPX VSS sky130_fd_pr__nfet_g5v0d10v5 w=48 l=1.8 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ 4 unit fingers
 XMADCL ADCX ADPN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=48 l=6 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ matches XMADPL
 XMADCU SNKR ADPN ADCX VSS sky130_fd_pr__nfet_g5v0d10v5 w=48 l=1.8 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ matches XMADPU

@@ -24,7 +24,7 @@ XMPF VGN SRCN VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=1 ad=5.8 as=5
 * Adaptive bias from the sense device
 * MPA1 adds Ipass/N to the MNR feed and MPA2 sends the same to the NMOS half in the bias.
 * L is 4 um because the two copies land 2 V apart, and their difference loads the buffer.
-XMPA ADP ADP VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ gm/ID 5.9 at 20 uA, the MNS current at 5 mA and VIN 3.3 V
+XMPA ADP ADP VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ gm/ID near 6 at the 24 uA that MNS carries at 5 mA, tt, VIN 3.3 V
 XMPA1 VGN ADP VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ matches XMPA
 XMPA2 ADPN ADP VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ matches XMPA
 
