@@ -21,23 +21,32 @@ Rvpump vpump_s vpump 1
 """
 
 
-def run_bench(tmp_path, name, vout, extra="", params="vdd=3.3 vpump=5.0"):
-    """Run a testbench with VOUT driven by the expression vout; return its printed figures."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
+def synthetic_deck(name, vout, extra="", params="vdd=3.3 vpump=5.0"):
+    """A testbench's deck with VOUT driven by the expression vout in place of the regulator."""
+    lines = (BENCHES / f"{name}.sp").read_text().splitlines()
 
     # Take out the regulator, its output capacitor and the includes
-    lines = (BENCHES / f"{name}.sp").read_text().splitlines()
     kept = [line for line in lines[1:]
             if not line.startswith((".include", "XDUT", "XCOUT"))]
     has_supplies = any(line.startswith("Vvin") for line in kept)
     deck = [f"* {name} on a synthetic output", f".param {params}"]
     deck += [] if has_supplies else SUPPLIES.splitlines()
     deck += [f"Bsyn vout 0 V = {vout}", extra] + kept
-    (tmp_path / "deck.sp").write_text("\n".join(deck) + "\n")
+    return "\n".join(deck) + "\n"
 
-    result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=300)
+
+def run_ngspice(tmp_path, text):
+    """Run a deck in batch mode in tmp_path; return the finished process."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    (tmp_path / "deck.sp").write_text(text)
+    return subprocess.run([ngspice, "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=300)
+
+
+def run_bench(tmp_path, name, vout, extra="", params="vdd=3.3 vpump=5.0"):
+    """Run a testbench on a synthetic VOUT; return its printed figures."""
+    result = run_ngspice(tmp_path, synthetic_deck(name, vout, extra, params))
     assert result.returncode == 0, result.stdout + result.stderr
     figures = {}
     for match in re.finditer(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE):
@@ -97,16 +106,8 @@ def test_vpump_dip_takes_both_swings(tmp_path):
 
 def test_missing_output_fails(tmp_path):
     # A deck that measures a vector it never saved must stop with an error and print no figure
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    lines = (BENCHES / "clocked.sp").read_text().splitlines()
-    kept = [line for line in lines[1:] if not line.startswith((".include", "XDUT", "XCOUT"))]
-    deck = ["* clocked with no output", ".param vdd=3.3 vpump=5.0"] + SUPPLIES.splitlines()
-    deck += ["Bsyn vout 0 V = 1.8"] + kept
-    text = "\n".join(deck).replace("avg v(vout)", "avg v(nothing)") + "\n"
-    (tmp_path / "deck.sp").write_text(text)
-    result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=300)
+    text = synthetic_deck("clocked", "1.8").replace("avg v(vout)", "avg v(nothing)")
+    result = run_ngspice(tmp_path, text)
     output = result.stdout + result.stderr
     assert "rror" in output
     assert not re.search(r"^mean_error_mv = [-+0-9.eE]+$", result.stdout, re.MULTILINE)
