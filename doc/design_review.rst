@@ -60,7 +60,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - R9
      - VIN rising while PD is low drives PG near VPUMP with VOUT near 0 V, so MNP sees up to 5.3 V of Vgs.
      - Minor
-     - PD must stay high until VIN is valid. The datasheet says so.
+     - PD must be high whenever VIN is below its range. The datasheet says so.
      - No bench covers it.
    * - R10
      - VREFB carried under 1 pF, so the buffer gave no soft start.
@@ -165,7 +165,7 @@ The boost as first drawn was reviewed by a reviewer who had only the specificati
    * - B7
      - A VIN ramp with VPUMP up and PD low lifts VOUT to 2.41 V for a 1 us ramp at ff_hot, with or without the boost.
      - Minor
-     - Outside the conditions of use. PD must stay high until VIN is valid, as in R9, and the datasheet says so.
+     - Outside the conditions of use. PD must be high whenever VIN is below its range, as in R9, and the datasheet says so.
      - No bench covers it, as for R9.
 
 Review of the model
@@ -271,7 +271,7 @@ The Verilog-A model was built against the transistor load step at each corner, a
 Review of the drawn core
 ------------------------
 
-The regulator with its core drawn and extracted was run in scratch copies with cases that no testbench held: PD at the edges of its logic levels, clocked loads, short pulses, supply dips and rejection from 1 to 10 MHz (E1 to E5). The gate drive that fixed E1 and E2 was then reviewed by a reviewer who had only the specification and a description of the change, and who ran 48 scratch simulations of the schematic (G1 to G3). Figures of failing cases are from those runs. Figures of fixes are from ``signoff sim`` of the named testbench on the circuit of commit b36af04, with the core extracted, unless a figure says schematic.
+The regulator with its core drawn and extracted was run in scratch copies with cases that no testbench held: PD at the edges of its logic levels, clocked loads, short pulses, supply dips and rejection from 1 to 10 MHz (E1 to E6). The gate drive that fixed E1 and E2 was then reviewed by a reviewer who had only the specification and a description of the change, and who ran 48 scratch simulations of the schematic (G1 to G3). Figures of failing cases are from those runs. Figures of fixes are from ``signoff sim`` of the named testbench on the circuit of commit b36af04, with the core extracted, unless a figure says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -307,6 +307,11 @@ The regulator with its core drawn and extracted was run in scratch copies with c
      - Minor
      - None. A PD pulse is a full restart, now with every clamp driven to VPUMP, and the datasheet states both responses.
      - Rows ``restart``, ``vpump_dip_low`` and ``vpump_dip_high`` of ``events/nahlo_events.toml``, run outside CI by ``make events``.
+   * - E6
+     - With PD low and VPUMP 5.5 V, VOUT stayed at 2.05 V after VIN dipped below 2.05 V and returned (ss, -40 C).
+     - Minor
+     - PD must be high whenever VIN is below its range.
+     - No bench covers it.
    * - G1
      - The larger adaptive bias raised MNX's rest current most at low VIN, because MNS's drain at ADP sits far above MNP's. With MNS at 1/250 and a 16 uA bleed, the quiescent current at tt was 88.6 uA at VIN 3.3 V but 105.4 uA at VIN 2.3 V (schematic).
      - Serious

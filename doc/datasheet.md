@@ -37,9 +37,9 @@ The circuit and layout did not change between b36af04 and ee9bdd6. The sign-off 
 | VPUMP | 4.5 to 5.5 V |
 | Temperature | -40 to 125 C |
 | Load | 50 uA to 5 mA, edges of 5 ns or slower |
-| PD | High until VIN is valid |
+| PD | High whenever VIN is below 2.05 V |
 
-PD must stay high until VIN is valid, because a loop that starts on a low VIN drives PG to the top of VPUMP while VOUT is still near 0 V. The load must never fall below 50 uA, because the loop is compensated for the output pole at that current.
+PD must be high whenever VIN is below 2.05 V, at power-up and through any brown-out, and may fall only once VIN is back in its range. A loop that runs on a low VIN drives PG to the top of VPUMP, and at the bottom of the VIN range it can stay there after VIN returns, holding VOUT near VIN until PD is pulsed. The load must never fall below 50 uA, because the loop is compensated for the output pole at that current.
 
 PD is guaranteed to be read as low up to 0.4 V and as high from 1.6 V, at every corner. A receiver in the bias block compares PD with a 1 uA bias copy, and its output PDH, which swings from VSS to VPUMP, drives every clamp. PD drives only the gates of two small devices, so you can drive it straight from a 1.8 V logic output. Levels between 0.4 and 1.6 V are not characterised.
 
